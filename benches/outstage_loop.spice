@@ -61,12 +61,12 @@ chold_up gate_up 0 1e-18
 chold_un gate_un 0 1e-18
 chold_bp gate_bp 0 1e-18
 chold_bn gate_bn 0 1e-18
-inode_up 0 xout.u_p dc 0 ac 0
-inode_un 0 xout.u_n dc 0 ac 0
+inode_up 0 u_p dc 0 ac 0
+inode_un 0 u_n dc 0 ac 0
 inode_bp 0 b_p dc 0 ac 0
 inode_bn 0 b_n dc 0 ac 0
-enode_up node_up 0 xout.u_p 0 1
-enode_un node_un 0 xout.u_n 0 1
+enode_up node_up 0 u_p 0 1
+enode_un node_un 0 u_n 0 1
 enode_bp node_bp 0 b_p 0 1
 enode_bn node_bn 0 b_n 0 1
 
@@ -114,7 +114,7 @@ xcell30 cs30 vb_src vb_cas vdd vss cell
 xout cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 cs19 cs20
 + cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp
 + sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn
-+ sn sn sn sn sn sn sn sn sn sn sn sn sn b_p b_n outp outn amp_up amp_un amp_bp amp_bn gate_up
++ sn sn sn sn sn sn sn sn sn sn sn sn sn b_p b_n u_p u_n outp outn amp_up amp_un amp_bp amp_bn gate_up
 + gate_un gate_bp gate_bn v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed boost_en vdd vss outstage
 
 .control

@@ -96,19 +96,19 @@ xcell30 cs30 vb_src vb_cas vdd vss cell
 xout cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 cs19 cs20
 + cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp
 + sp sp sp sp sp sp sp sp sp sp sp sp sp sp sp sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn sn
-+ sn sn sn sn sn sn sn sn sn sn sn sn sn b_p b_n outp outn amp_up amp_un amp_bp amp_bn gate_up
++ sn sn sn sn sn sn sn sn sn sn sn sn sn b_p b_n u_p u_n outp outn amp_up amp_un amp_bp amp_bn gate_up
 + gate_un gate_bp gate_bn v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed boost_en vdd vss outstage
 
 .control
 set num_threads=1
-save v(xout.u_p) v(xout.u_n) v(b_p) v(b_n) v(outp) v(outn) v(gate_up) v(gate_un) v(gate_bp) v(gate_bn)
+save v(u_p) v(u_n) v(b_p) v(b_n) v(outp) v(outn) v(gate_up) v(gate_un) v(gate_bp) v(gate_bn)
 + v(sp) v(sn) @m.xout.xaup.xtop_r.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2p 7n 0 2p
 
 * timing reference, middle of the sp edge
 let t0 = 2.05n
-let node_up = v(xout.u_p)
-let node_un = v(xout.u_n)
+let node_up = v(u_p)
+let node_un = v(u_n)
 let node_bp = v(b_p)
 let node_bn = v(b_n)
 let out_diff = v(outp) - v(outn)

@@ -18,8 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RAMP = "1u"
 STOP = "8u"
 NODES = {
-    "node_up": "xcore.xcore.xout.u_p",
-    "node_un": "xcore.xcore.xout.u_n",
+    "node_up": "xcore.xcore.u_p",
+    "node_un": "xcore.xcore.u_n",
     "node_bp": "xcore.xcore.b_p",
     "node_bn": "xcore.xcore.b_n",
     "v_cn": "xcore.xcore.v_cn",

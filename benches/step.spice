@@ -42,8 +42,8 @@ print cal_done_ns
 
 let vdiff = v(outp) - v(outn)
 let clock = v(clk)
-let node_up = v(xh.xdut.xcore.xout.u_p)
-let node_un = v(xh.xdut.xcore.xout.u_n)
+let node_up = v(xh.xdut.xcore.u_p)
+let node_un = v(xh.xdut.xcore.u_n)
 let node_bp = v(xh.xdut.xcore.b_p)
 let node_bn = v(xh.xdut.xcore.b_n)
 let gate_up = v(xh.xdut.gate_up)

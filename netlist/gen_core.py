@@ -70,8 +70,14 @@ def core():
     out += ["",
             "* output stage",
             wrap(f"xout {numbered('cs', UNARY)} {numbered('sp', UNARY)} {numbered('sn', UNARY)} "
-                 "b_p b_n outp outn amp_up amp_un amp_bp amp_bn gate_up gate_un gate_bp gate_bn "
+                 "b_p b_n u_p u_n outp outn amp_up amp_un amp_bp amp_bn gate_up gate_un gate_bp gate_bn "
                  "v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed boost_en vdda vss outstage"),
+            "* junctions of the cascodes' isolated p-wells to the deep n-well at vdda, sized from the",
+            "* floorplan until the wells are drawn; an extraction of capacitance alone leaves them out",
+            "xjup u_p vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=68",
+            "xjun u_n vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=68",
+            "xjbp b_p vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=28",
+            "xjbn b_n vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=28",
             "",
             "* calibration comparator",
             "xcomparator cal ref cmp_clk cmp_out vdda vss comparator",

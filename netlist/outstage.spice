@@ -3,8 +3,8 @@
 + cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7
 + sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20 sp21 sp22 sp23 sp24 sp25 sp26 sp27
 + sp28 sp29 sp30 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17
-+ sn18 sn19 sn20 sn21 sn22 sn23 sn24 sn25 sn26 sn27 sn28 sn29 sn30 b_p b_n outp outn amp_up amp_un
-+ amp_bp amp_bn gate_up gate_un gate_bp gate_bn v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed
++ sn18 sn19 sn20 sn21 sn22 sn23 sn24 sn25 sn26 sn27 sn28 sn29 sn30 b_p b_n u_p u_n outp outn amp_up
++ amp_un amp_bp amp_bn gate_up gate_un gate_bp gate_bn v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed
 + boost_en vdda vss
 
 * unary switch pairs
