@@ -7,8 +7,7 @@ CORNER ?= tt
 RTL := $(wildcard rtl/*.sv)
 VVP := build/rtl/pledac_cosim.vvp
 CORE := netlist/pledac_core.spice netlist/pledac.spice
-STIMULUS := benches/harness.spice benches/core_static.spice \
-	benches/stimulus_sfdr.spice benches/stimulus_function.spice benches/stimulus_step.spice
+STIMULUS := benches/harness.spice benches/core_static.spice benches/pledac_logic.spice
 BENCHES := step loop function startup calibrate rtl
 
 .PHONY: all test pytest signoff tables sfdr $(BENCHES)
@@ -24,7 +23,7 @@ $(VVP): $(RTL)
 $(CORE) &: netlist/gen_core.py
 	$(PYTHON) netlist/gen_core.py
 
-$(STIMULUS) &: benches/gen_stimulus.py pledac/bench_timing.py
+$(STIMULUS) &: benches/gen_stimulus.py
 	$(PYTHON) benches/gen_stimulus.py
 
 # gm/ID tables at tt and ss_cold

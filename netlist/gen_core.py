@@ -10,16 +10,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from pledac import spice_text  # noqa: E402
+from pledac.floorplan import centroid_order  # noqa: E402
 from pledac.spice_text import wrap  # noqa: E402
-
-
-def centroid_order(count=UNARY):
-    """Cell driven by each thermometer output: centre first, then alternately right and left."""
-    centre = count // 2
-    order = [centre]
-    for step in range(1, centre + 1):
-        order += [centre + step, centre - step]
-    return order
 
 
 def numbered(stem, count):

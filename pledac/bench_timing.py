@@ -4,11 +4,9 @@ import math
 
 PERIOD = 5e-9
 
-# clk starts 2 us into the run. cal_done has risen by then, at the third cal_clk edge, and
-# the bias has settled from the transient's first operating point, which sees the logic's
-# outputs still undefined and leaves the cell currents about 1% off, with a time constant of
-# about 0.3 us. The circuit is static at code 0 until then, so the wait costs little time.
-CLOCK_DELAY = 2e-6
+# The logic's outputs are recorded before the analog run and defined from its first operating point,
+# so ten quiet periods ahead of the first code are enough for the converter.
+CLOCK_DELAY = 20e-9
 CAL_CLOCK_DELAY = 10e-9
 CAL_CLOCK_PERIOD = 80e-9
 CLOCK_EDGE = 100e-12

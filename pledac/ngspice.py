@@ -8,6 +8,13 @@ import subprocess
 from .wrdata import WaveformError
 
 
+def signoff_folder():
+    """Run folder that signoff hands a bench's script."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise WaveformError("SIGNOFF_DIR is not set")
+    return pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
 def signoff_environment():
     """Run folder, header and cell netlist that signoff hands a command bench."""
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]

@@ -78,3 +78,19 @@ def switching_instants(time, switches, supply, t0):
     """Rising crossing of each sp gate at half the supply, relative to t0."""
     return [crossing(np.asarray(time), np.asarray(value), supply / 2, t0 - EDGE_WINDOW, t0 + 2 * EDGE_WINDOW,
                      False) - t0 for value in switches]
+
+
+def switching_gradient(instants, order):
+    """Spread of the switching instants, and their slope per place in the code order.
+
+    instants holds one instant per cell in row order; order[j] is the cell that thermometer bit j drives.
+    The slope is the least-squares gradient along the code order, which the spectrum sees as a spur.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.size != len(order) or sorted(order) != list(range(instants.size)):
+        raise WaveformError(f"{instants.size} switching instants do not match a code order of {len(order)} cells")
+    if not np.all(np.isfinite(instants)):
+        raise WaveformError("a switching instant is NaN")
+    along = instants[np.asarray(order)]
+    slope = np.polyfit(np.arange(along.size), along, 1)[0]
+    return float(np.ptp(instants)), float(slope)

@@ -41,8 +41,21 @@ module pledac_cosim (
         .cal_done   (cal_done)
     );
 
+    // d_cosim in ngspice 45 compares each new output with event storage that
+    // it never initialises, so a bit whose first change matches the leftover
+    // value is never sent. Every output is driven high for the first
+    // nanosecond and low for the next, which leaves that storage defined
+    // before the logic's own values follow.
+    logic [1:0] flush = 2'b01;
+
+    initial begin
+        #1 flush = 2'b10;
+        #1 flush = 2'b00;
+    end
+
     assign {output_word0, output_word1, output_word2, output_word3,
             output_word4, output_word5, output_word6}
-        = {therm, bin, trim, cal_sel, ref_sel, cmp_clk, cal_done};
+        = flush[0] ? '1 : flush[1] ? '0
+        : {therm, bin, trim, cal_sel, ref_sel, cmp_clk, cal_done};
 
 endmodule

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# Conversion benches (sfdr, step, function): the recorded RTL drives the whole converter on transistors
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pledac import bench_timing as timing  # noqa: E402
+from pledac import function, headroom, logic_record, spectrum, step  # noqa: E402
+from pledac.floorplan import centroid_order  # noqa: E402
+from pledac.linearity import LinearityError  # noqa: E402
+from pledac.ngspice import run_deck, signoff_environment, signoff_folder  # noqa: E402
+from pledac.spice_text import numbered, wrap  # noqa: E402
+from pledac.wrdata import WaveformError, read_wrdata  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORE = "xdut.xcore"
+
+# Tolerances are set here on purpose. The tight set is the convergence run of the README: a tenth of the
+# relative tolerance and half the largest step.
+TOLERANCES = {
+    "normal": (".options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=1 klu", "1n"),
+    "tight": (".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1 klu", "0.5n"),
+}
+
+DECK = """PLEDAC {title}
+.include {header}
+.include {netlist}
+.include {root}/netlist/pledac_core.spice
+.include {root}/netlist/pledac.spice
+{options}
+
+* supply, strap and reference
+* The supply net is vdda, because ngspice turns a node named like the parameter vdd into a new
+* node on a continued instance line.
+vdd vdda 0 {{vdd}}
+vss vss 0 0
+vboost boost_en 0 {{vdd}}
+iref vdda iref 62.5u
+
+* clk through the driver's 50 ohm
+vclk clk_source 0 pulse(0 {{vdd}} {clock_delay} {edge} {edge} {high} {period})
+rclk clk_source clk 50
+
+* logic outputs recorded from the RTL
+{logic}
+
+* converter
+{converter}
+
+* load, 50 ohm and 2 pF per side to the supply
+rloadp vdda outp 50
+cloadp vdda outp 2p
+rloadn vdda outn 50
+cloadn vdda outn 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran 100p {stop} 0 {max_step}
+{lets}
+wrdata {name}.data {columns}
+.endc
+.end
+"""
+
+LOGIC_PINS = (numbered("therm", 31) + numbered("bin", 5) + numbered("trim", 124) + numbered("cal_sel", 31)
+              + ["ref_sel", "cmp_clk"])
+NODES = {
+    "node_up": f"{CORE}.u_p",
+    "node_un": f"{CORE}.u_n",
+    "node_bp": f"{CORE}.b_p",
+    "node_bn": f"{CORE}.b_n",
+    "gate_up": "xdut.gate_up",
+    "gate_un": "xdut.gate_un",
+    "v_cn": f"{CORE}.v_cn",
+    "top_gate": f"{CORE}.xout.top_gate",
+    "tail_gate": f"{CORE}.xout.tail_gate",
+    "tail_up": f"{CORE}.xout.xaup.tail",
+    "vb_nc": f"{CORE}.vb_nc",
+    "vg_fixed": f"{CORE}.vg_fixed",
+}
+SWITCHES = [f"{CORE}.sp{k}" for k in range(31)]
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.4f}n"
+
+
+def write_deck(name, codes, stop, saves, lets, columns, header, netlist, tolerance, changes):
+    options, max_step = TOLERANCES[tolerance]
+    converter = wrap(["xdut", "clk", "iref", "boost_en"] + LOGIC_PINS + ["cmp_out", "outp", "outn", "vdda", "vss",
+                                                                       "pledac"])
+    return DECK.format(
+        title=f"{name}, the recorded RTL driving the whole converter", header=header, netlist=netlist, root=ROOT,
+        options=options, clock_delay=ns(timing.CLOCK_DELAY), edge=ns(timing.CLOCK_EDGE),
+        high=ns(timing.CLOCK_HIGH), period=ns(timing.PERIOD), logic=logic_record.sources(changes),
+        converter=converter, saves=wrap(saves), stop=ns(stop), max_step=max_step, lets="\n".join(lets),
+        name=name, columns=wrap(columns))
+
+
+def sfdr_figures(folder, header):
+    result = spectrum.sfdr_from_files(folder / "sfdr.data", folder / "sfdr_window.data")
+    with (folder / "sfdr_spectrum.csv").open("w") as out:
+        out.write("bin,frequency_mhz,dbc\n")
+        for number, amplitude in enumerate(result.bins):
+            level = 20 * math.log10(max(amplitude, 1e-12) / result.fund_v)
+            frequency = number / (spectrum.RECORD_PERIODS * spectrum.SAMPLE_PERIOD) / 1e6
+            out.write(f"{number},{frequency:.4f},{level:.2f}\n")
+
+    wave = read_wrdata(folder / "sfdr.data", ["time", "supply", "supply_current"])
+    t_start = timing.t0(timing.SFDR_SETTLE)
+    inside = (wave["time"] >= t_start) & (wave["time"] <= t_start + spectrum.RECORD_PERIODS * timing.PERIOD)
+    time = wave["time"][inside]
+    power = -np.trapezoid(wave["supply"][inside] * wave["supply_current"][inside], time) / (time[-1] - time[0])
+    print(f"fund_v = {result.fund_v:.6g}")
+    print(f"spur_bin = {result.spur_bin}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    if not spectrum.fundamental_valid(result.fund_v):
+        raise WaveformError(f"fundamental is {result.fund_v:.4g} V peak, not within {spectrum.VALID_WINDOW_DB:g} dB "
+                            f"of {spectrum.FULL_SCALE_PEAK:g} V, so no SFDR is given")
+    print(f"sfdr_db = {result.sfdr_db:.3f}")
+
+
+def function_figures(folder, header):
+    wave = read_wrdata(folder / "function.data", ["time", "vdiff"])
+    error, span = function.code_error(wave["time"], wave["vdiff"], timing.function_codes())
+    print(f"span_v = {span:.5f}")
+    print(f"code_error_lsb = {error:.4f}")
+
+
+def step_figures(folder, header):
+    wave = read_wrdata(folder / "step.data", ["time", "vdiff", "clock", "supply", *NODES, "cascode_vds"])
+    supply = float(np.median(wave["supply"]))
+    result = step.step_figures(wave, timing.t0(timing.STEP_BEFORE), supply)
+    switches = read_wrdata(folder / "step_switches.data", ["time", *SWITCHES])
+    instants = step.switching_instants(switches["time"], [switches[name] for name in SWITCHES], supply, result.t0)
+    spread, slope = step.switching_gradient(instants, centroid_order())
+
+    after = wave["time"] >= result.t0
+    peak = int(np.argmax(np.where(after, wave["gate_up"], -np.inf)))
+    at_peak = {name: float(wave[name][peak]) for name in NODES}
+    margins = headroom.amplifier_headroom(folder, header, supply, at_peak)
+
+    print(f"swing_v = {result.swing:.4f}")
+    print(f"node_dev_mv = {result.node_dev * 1e3:.3f}")
+    print(f"settle_ns = {result.settle * 1e9:.3f}")
+    print(f"lowest_node_v = {result.lowest_node:.4f}")
+    print(f"gate_max_v = {at_peak['gate_up']:.4f}")
+    print(f"gate_ceiling_v = {margins.ceiling:.4f}")
+    print(f"gate_margin_mv = {(margins.ceiling - at_peak['gate_up']) * 1e3:.1f}")
+    print(f"tail_headroom_mv = {margins.tail_headroom * 1e3:.1f}")
+    print(f"v_cn_v = {np.interp(result.t0, wave['time'], wave['v_cn']):.4f}")
+    print(f"cascode_vds_min_v = {np.min(wave['cascode_vds'][after]):.4f}")
+    for k, instant in enumerate(instants):
+        print(f"switch{k}_ps = {instant * 1e12:.1f}")
+    print(f"switch_spread_ps = {spread * 1e12:.2f}")
+    print(f"switch_slope_ps = {slope * 1e12:.3f}")
+
+
+def simulate(name, tolerance, folder, header, netlist):
+    """Record the logic, then run the converter deck in the folder."""
+    codes = {"sfdr": timing.tone_codes, "step": timing.step_codes, "function": timing.function_codes}[name]()
+    stop = timing.t0(len(codes) - 1) + timing.PERIOD
+    changes = logic_record.record(codes, folder)
+    lead = timing.t0(0) - logic_record.cal_done_time(changes)
+    if lead <= 0:
+        raise WaveformError("cal_done rose after the first code reached the latches")
+    print(f"cal_done_lead_ns = {lead * 1e9:.1f}")
+
+    saves, lets, columns = ["outp", "outn"], ["let vdiff = v(outp) - v(outn)"], ["vdiff"]
+    if name == "sfdr":
+        saves += ["vdda", "i(vdd)"]
+        lets += ["let supply = v(vdda)", "let supply_current = i(vdd)"]
+        columns += ["supply", "supply_current"]
+        (folder / "sfdr_window.data").write_text(
+            f" t_start period\n {timing.t0(timing.SFDR_SETTLE):.9e} {timing.PERIOD:.9e}\n")
+    elif name == "step":
+        saves += ["clk", "vdda", f"{CORE}.xcell15.top", f"{CORE}.xcell15.src", *NODES.values(), *SWITCHES]
+        lets += ["let clock = v(clk)", "let supply = v(vdda)",
+                 f"let cascode_vds = v({CORE}.xcell15.top) - v({CORE}.xcell15.src)"]
+        lets += [f"let {key} = v({net})" for key, net in NODES.items()]
+        lets.append(wrap(["wrdata", "step_switches.data"] + SWITCHES))
+        columns += ["clock", "supply", *NODES, "cascode_vds"]
+    deck = write_deck(name, codes, stop, saves, lets, columns, header, netlist, tolerance, changes)
+    run_deck(deck, folder, name)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="one conversion bench at the corner that signoff sets")
+    parser.add_argument("bench", choices=["sfdr", "step", "function"])
+    parser.add_argument("--tolerance", choices=sorted(TOLERANCES), default="normal")
+    parser.add_argument("--figures-only", action="store_true",
+                        help="take the figures from the data files already in SIGNOFF_DIR")
+    arguments = parser.parse_args()
+    name = arguments.bench
+    try:
+        if arguments.figures_only:
+            folder, header = signoff_folder(), os.environ.get("SIGNOFF_HEADER", "")
+        else:
+            folder, header, netlist = signoff_environment()
+    except WaveformError as problem:
+        print(f"{name}: {problem}")
+        return 2
+
+    try:
+        if not arguments.figures_only:
+            simulate(name, arguments.tolerance, folder, header, netlist)
+        {"sfdr": sfdr_figures, "step": step_figures, "function": function_figures}[name](folder, header)
+    except (WaveformError, LinearityError) as problem:
+        print(f"{name}: {problem}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
