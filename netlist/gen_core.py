@@ -6,10 +6,14 @@ from pathlib import Path
 UNARY = 31
 BINARY = 5
 TRIM_BITS = 4
+
+# Set once the output stage is drawn: its extraction then holds the inside part of each wire.
+OUTSTAGE_DRAWN = False
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from pledac import spice_text  # noqa: E402
+from pledac import floorplan  # noqa: E402
 from pledac.floorplan import centroid_order  # noqa: E402
 from pledac.spice_text import wrap  # noqa: E402
 
@@ -24,6 +28,24 @@ def logic_ports():
         numbered("cal_sel", UNARY), "ref_sel cmp_clk cmp_out"])
 
 
+def wire(net, lengths):
+    return floorplan.wire(net, lengths, OUTSTAGE_DRAWN)
+
+
+def wire_loads():
+    lines = ["* wire estimates from the floorplan (pledac/floorplan.py), second metal at 0.2 fF/um",
+             "* cells to their switch pairs"]
+    lines += [wire(f"cs{k}", floorplan.CELL_TO_PAIR_UM) for k in range(UNARY)]
+    lines.append("* latches to their switch gates")
+    for k in range(UNARY):
+        lines += [wire(f"sp{k}", floorplan.LATCH_TO_PAIR_UM), wire(f"sn{k}", floorplan.LATCH_TO_PAIR_UM)]
+    for i in range(BINARY):
+        lines += [wire(f"bdp{i}", floorplan.BINARY_LATCH_TO_PAIR_UM),
+                  wire(f"bdn{i}", floorplan.BINARY_LATCH_TO_PAIR_UM)]
+    lines.append("* binary nodes to their cascodes")
+    lines += [wire("b_p", floorplan.BINARY_NODE_UM), wire("b_n", floorplan.BINARY_NODE_UM)]
+    return lines
+
 def core():
     order = centroid_order()
     out = ["* pledac_core: the converter with the four boost loops open at the ports",
@@ -36,10 +58,9 @@ def core():
            "* bias",
            "xbias iref vb_src vb_cas v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed vdda vss bias",
            "",
-           "* clock, fed from the centre of the latch row",
+           "* clock, fed from the centre of the latch row through a balanced tree",
            "xclock clk clk_row vdda vss clock_buffer",
-           "* wire estimate, clock row across 36 latches, about 0.26 pF",
-           "xwclk clk_row vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12",
+           *floorplan.clock_tree(),
            "",
            "* unary cells, index k is the position in the row"]
     for k in range(UNARY):
@@ -50,15 +71,13 @@ def core():
             wrap(f"xbinary {numbered('bdp', BINARY)} {numbered('bdn', BINARY)} ref_sel b_p b_n ref "
                  "vb_src vb_cas vdda vss binary_array"),
             "",
-            "* wire estimate, binary nodes to the output stage, dropped once drawn",
-            "xwbp b_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-            "xwbn b_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
             "",
             "* latches, thermometer output j drives the cell at position order[j]"]
     for j, k in enumerate(order):
-        out.append(f"xlat{j} therm{j} clk_row sp{k} sn{k} vdda vss latch_driver")
+        out.append(f"xlat{j} therm{j} {floorplan.clock_leaf(k)[-1]} sp{k} sn{k} vdda vss latch_driver")
     for i in range(BINARY):
-        out.append(f"xlatb{i} bin{i} clk_row bdp{i} bdn{i} vdda vss latch_driver")
+        out.append(f"xlatb{i} bin{i} {floorplan.clock_leaf(UNARY + i)[-1]} bdp{i} bdn{i} vdda vss latch_driver")
+    out += ["", *wire_loads()]
     out += ["",
             "* output stage",
             wrap(f"xout {numbered('cs', UNARY)} {numbered('sp', UNARY)} {numbered('sn', UNARY)} "
