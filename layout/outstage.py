@@ -845,6 +845,8 @@ def build():
         draw.box("via1", x + 0.925, -0.075, x + 1.075, 0.075)
         dummy = k in (-1, UNARY)
         draw.box("met2", x + 0.84, -0.16, x + 1.16, strip.y1 if dummy else top)
+        # A stub across the n half gives u_n the same coupling to each source line as u_p.
+        draw.box("met2", x + 0.84, -strip.y1, x + 1.16, 0)
         if dummy:
             draw.box("via1", x + 0.925, strip.cy - 0.075, x + 1.075, strip.cy + 0.075)
         else:
