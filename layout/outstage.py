@@ -32,7 +32,8 @@ SHARED = dict(enb_p=(0.84, 0.15), enb_n=(0.42, 0.15), en_p=(0.84, 0.15), en_n=(0
 SHARED_FINGER = 5
 
 UNARY = 31
-SWITCH_PITCH = 3.0
+SWITCH_PITCH = SWITCH["w"] + 1.0
+SWITCH_BUS = SWITCH["l"] + 0.85
 SHARED_MIN_WIDTH = 18
 BAND = ["en", "en_b", "vb_nc", "vg_fixed", "v_cn", "tail_gate", "top_gate", "vdda", "vss"]
 
@@ -456,14 +457,13 @@ def amplifier(name, ratio):
     low = pair_outer.y0 - 0.18
     t = trunks.add
     ports = {}
-    ports["inp"] = t(pair.strap("pair", "inp").y0, top, [(1, pair.strap("pair", "inp"))], name="inp")
-    ports["vb_nc"] = t(folding.strap("cas_l").y0, top, [(1, folding.strap("cas_l"))], name="vb_nc")
-    ports["vb_nc_r"] = t(folding.strap("cas_r").y0, top, [(1, folding.strap("cas_r"))], name="vb_nc")
-    ports["en_b"] = t(folding.strap("off").y0, top, [(1, folding.strap("off"))], name="en_b")
-    ports["en_b_r"] = t(folding.strap("fix_n").y0, top, [(1, folding.strap("fix_n"))], name="en_b")
-    ports["top_gate"] = t(sources.strap("top").y0, top, [(1, sources.strap("top"))], name="top_gate")
-    ports["tail_gate"] = t(sources.strap("tail").y0, top, [(1, sources.strap("tail"))], name="tail_gate")
-    ports["en"] = t(sources.strap("fix_p").y0, top, [(1, sources.strap("fix_p"))], name="en")
+    # gate trunks, the narrowest straps first
+    gates = [("inp", pair.strap("pair", "inp"), top), ("vb_nc", folding.strap("cas_l"), top),
+             ("vb_nc_r", folding.strap("cas_r"), top), ("en_b", folding.strap("off"), top),
+             ("en_b_r", folding.strap("fix_n"), top), ("top_gate", sources.strap("top"), top),
+             ("tail_gate", sources.strap("tail"), top), ("en", sources.strap("fix_p"), top)]
+    for key, strap, end in sorted(gates, key=lambda g: g[1].w):
+        ports[key] = t(strap.y0, end, [(1, strap)], name=key)
     ports["inn"] = t(low, pair.strap("pair", "inn").y1, [(1, pair.strap("pair", "inn"))], name="inn")
     span = (pair_outer.x0 + 0.6, max(pair_outer.x1, n_outer.x1, p_outer.x1) - 0.6)
     t(pair.buses["fold_l"].y0, folding.buses["fold_l"].y1,
@@ -550,29 +550,42 @@ def pair_x(k):
     return ROW_X0 + (k + 1) * SWITCH_PITCH
 
 
+def contact_row(draw, x, y, metal_low, metal_high):
+    """Licons, li and mcons along the width of a switch at height y, with met1 over them."""
+    width = SWITCH["w"]
+    count = int((width - 0.12 + 0.17) / 0.34 + 1e-6)
+    start = x + (width - count * 0.34 + 0.17) / 2
+    for i in range(count):
+        draw.box("licon", start + i * 0.34, y, start + i * 0.34 + 0.17, y + 0.17)
+    draw.box("li", x - 0.02, y, x + width + 0.02, y + 0.17)
+    count = int((width + 0.04 - 0.12 + 0.19) / 0.36 + 1e-6)
+    start = x + (width - count * 0.36 + 0.19) / 2
+    for i in range(count):
+        draw.box("mcon", start + i * 0.36, y, start + i * 0.36 + 0.17, y + 0.17)
+    return draw.box("met1", start - 0.06, metal_low, start + count * 0.36 - 0.19 + 0.06, metal_high)
+
+
 def switch_half(draw, x, dummy):
     """The upper switch of one pair: drain row, gate and its contact pad. The source row on
     the axis is drawn by the top cell, since both halves share it."""
-    draw.box("diff", x, 0, x + 2, 0.625)
-    draw.box("nsdm", x - 0.125, 0, x + 2.125, 0.75)
-    draw.box("poly", x - 0.13, 0.165, x + 2.53, 0.315)
-    draw.box("poly", x + 2.2, 0.165, x + 2.53, 0.495)
-    draw.box("licon", x + 2.28, 0.245, x + 2.45, 0.415)
-    draw.box("npc", x + 2.18, 0.145, x + 2.55, 0.515)
-    draw.box("li", x + 2.2, 0.245, x + 2.53, 0.415)
-    draw.box("mcon", x + 2.28, 0.245, x + 2.45, 0.415)
-    draw.box("met1", x + 2.2, 0.18, x + 2.53, 0.48)
-    draw.box("via1", x + 2.29, 0.255, x + 2.44, 0.405)
-    for i in range(6):
-        draw.box("licon", x + 0.065 + i * 0.34, 0.395, x + 0.235 + i * 0.34, 0.565)
-    draw.box("li", x - 0.015, 0.395, x + 2.015, 0.565)
-    for i in range(5):
-        draw.box("mcon", x + 0.195 + i * 0.36, 0.395, x + 0.365 + i * 0.36, 0.565)
+    width, length = SWITCH["w"], SWITCH["l"]
+    drain = 0.165 + length + 0.08
+    draw.box("diff", x, 0, x + width, drain + 0.23)
+    draw.box("nsdm", x - 0.125, 0, x + width + 0.125, drain + 0.355)
+    draw.box("poly", x - 0.13, 0.165, x + width + 0.53, 0.165 + length)
+    pad = x + width + 0.2
+    draw.box("poly", pad, 0.165, pad + 0.33, 0.495)
+    draw.box("licon", pad + 0.08, 0.245, pad + 0.25, 0.415)
+    draw.box("npc", pad - 0.02, 0.145, pad + 0.35, 0.515)
+    draw.box("li", pad, 0.245, pad + 0.33, 0.415)
+    draw.box("mcon", pad + 0.08, 0.245, pad + 0.25, 0.415)
+    draw.box("met1", pad, 0.18, pad + 0.33, 0.48)
+    draw.box("via1", pad + 0.09, 0.255, pad + 0.24, 0.405)
     if dummy:
-        draw.box("met1", x + 0.135, 0.33, x + 1.865, 0.66)
-        draw.box("via1", x + 0.3, 0.42, x + 0.45, 0.57)
+        contact_row(draw, x, drain, drain - 0.065, drain + 0.235)
+        draw.box("via1", x + 0.3, drain + 0.01, x + 0.45, drain + 0.16)
     else:
-        draw.box("met1", x + 0.135, 0.365, x + 1.865, 1.2)
+        contact_row(draw, x, drain, drain - 0.03, SWITCH_BUS)
 
 
 def half(name):
@@ -586,8 +599,8 @@ def half(name):
     for k in range(-1, UNARY + 1):
         switch_half(draw, pair_x(k), k in (-1, UNARY))
     riser_x = row_end + 1.5
-    draw.box("met1", pair_x(0), 1.0, riser_x + 0.6, 2.0)
-    tap_y = 2.5
+    draw.box("met1", pair_x(0), SWITCH_BUS, riser_x + 0.6, SWITCH_BUS + 1.0)
+    tap_y = SWITCH_BUS + 1.5
     tap_end = row_end + 0.4
     strip = Box(ROW_X0 - 0.6, tap_y, tap_end, tap_y + 0.41)
     draw.box("tap", strip)
@@ -599,12 +612,14 @@ def half(name):
     info["tap_strip"] = strip
 
     # dummies tie every terminal to the tap strip
+    drain = 0.165 + SWITCH["l"] + 0.08
     for k in (-1, UNARY):
         x = pair_x(k)
-        draw.box("met2", x + 0.215, 0.33, x + 0.535, strip.y1)
+        draw.box("met2", x + 0.215, drain - 0.065, x + 0.535, strip.y1)
         draw.box("via1", x + 0.3, strip.cy - 0.075, x + 0.45, strip.cy + 0.075)
-        draw.box("met2", x + 2.205, 0.17, x + 2.525, strip.y1)
-        draw.box("via1", x + 2.29, strip.cy - 0.075, x + 2.44, strip.cy + 0.075)
+        x += SWITCH["w"]
+        draw.box("met2", x + 0.205, 0.17, x + 0.525, strip.y1)
+        draw.box("via1", x + 0.29, strip.cy - 0.075, x + 0.44, strip.cy + 0.075)
 
     # gate lines of the live pairs run to the top edge, drawn once the height is known
     vss_x = row_end + 0.1
@@ -613,7 +628,7 @@ def half(name):
     info["vss_stub"] = vss_x
 
     # u_p riser foot
-    draw.stack(1, 3, Box(riser_x - 0.6, 1.0, riser_x + 0.6, 2.0))
+    draw.stack(1, 3, Box(riser_x - 0.6, SWITCH_BUS, riser_x + 0.6, SWITCH_BUS + 1.0))
 
     # gate resistor
     res_x = riser_x + 0.6 + 0.3 + 0.41 + 0.6 + 0.5
@@ -675,7 +690,7 @@ def half(name):
     rail_u = draw.box("met2", riser_x - 0.6, rail_y, nodes_right, rail_y + 1.0)
     rail_b = draw.box("met2", hole_b.x0, rail_y + 1.4, nodes_right, rail_y + 1.9)
     rail_out = draw.box("met2", hole_u.x0, rail_y + 2.3, hole_b.x1, rail_y + 3.5)
-    draw.box("met3", riser_x - 0.6, 1.0, riser_x + 0.6, rail_u.y1)
+    draw.box("met3", riser_x - 0.6, SWITCH_BUS, riser_x + 0.6, rail_u.y1)
     draw.cuts("via2", Box(riser_x - 0.6, rail_u.y0, riser_x + 0.6, rail_u.y1), 0.2, 0.2, 0.1, 0.1)
     info["rail_u"], info["rail_b"], info["rail_out"] = rail_u, rail_b, rail_out
     # amplifiers
@@ -696,6 +711,8 @@ def half(name):
     # inputs of the amplifiers from the node rails
     for key, rail in (("u", rail_u), ("b", rail_b)):
         x = amps[key]["ports"]["inn"]
+        if not rail.x0 + 0.5 < x < rail.x1 - 0.5:
+            draw.box("met2", min(rail.x0, x - 0.5), rail.y0, max(rail.x1, x + 0.5), rail.y1)
         trunks.placed.append((x, rail.y0, amps[key]["box"].y0))
         draw.box("met3", x - TRUNK / 2, rail.y0, x + TRUNK / 2, amps[key]["box"].y0 + 0.1)
         draw.cuts("via2", Box(x - TRUNK / 2, rail.y0, x + TRUNK / 2, rail.y1), 0.2, 0.2, 0.1, 0.1)
@@ -752,8 +769,8 @@ def half(name):
 
     # switch gate lines to the top edge
     for k in range(UNARY):
-        x = pair_x(k)
-        draw.box("met2", x + 2.205, 0.17, x + 2.525, top)
+        x = pair_x(k) + SWITCH["w"]
+        draw.box("met2", x + 0.205, 0.17, x + 0.525, top)
 
     # output rail to the top edge on met4
     for i in range(3):
@@ -769,7 +786,7 @@ def half(name):
     cap_u, plate_u, top_u = mim(draw, row_end - 1.0 - UNARY_GATE_CAP["w"], 4.5, UNARY_GATE_CAP,
                                 plate_down=4.3 - strip.y0)
     for k in range(UNARY):
-        x = pair_x(k) + 1.68
+        x = pair_x(k) + 0.75 * SWITCH["w"] + 0.18
         if plate_u.x0 + 0.3 < x < plate_u.x1 - 0.3:
             draw.stack(1, 3, Box(x - 0.25, strip.y0, x + 0.25, strip.y1))
     foot = Box(res_high.cx - 0.4, res_high.cy - 0.4, res_high.cx + 0.4, res_high.cy + 0.4)
@@ -836,22 +853,19 @@ def build():
     strip = info["tap_strip"]
     for k in range(-1, UNARY + 1):
         x = pair_x(k)
-        for i in range(6):
-            draw.box("licon", x + 0.065 + i * 0.34, -0.085, x + 0.235 + i * 0.34, 0.085)
-        draw.box("li", x - 0.015, -0.085, x + 2.015, 0.085)
-        for i in range(5):
-            draw.box("mcon", x + 0.195 + i * 0.36, -0.085, x + 0.365 + i * 0.36, 0.085)
-        draw.box("met1", x + 0.135, -0.145, x + 1.865, 0.145)
-        draw.box("via1", x + 0.925, -0.075, x + 1.075, 0.075)
+        middle = x + SWITCH["w"] / 2
+        contact_row(draw, x, -0.085, -0.145, 0.145)
+        draw.box("via1", middle - 0.075, -0.075, middle + 0.075, 0.075)
         dummy = k in (-1, UNARY)
-        draw.box("met2", x + 0.84, -0.16, x + 1.16, strip.y1 if dummy else top)
+        draw.box("met2", middle - 0.16, -0.16, middle + 0.16, strip.y1 if dummy else top)
         # A stub across the n half gives u_n the same coupling to each source line as u_p.
-        draw.box("met2", x + 0.84, -strip.y1, x + 1.16, 0)
+        draw.box("met2", middle - 0.16, -strip.y1, middle + 0.16, 0)
         if dummy:
-            draw.box("via1", x + 0.925, strip.cy - 0.075, x + 1.075, strip.cy + 0.075)
+            draw.box("via1", middle - 0.075, strip.cy - 0.075, middle + 0.075, strip.cy + 0.075)
         else:
-            labels += [(2, f"cs{k}", x + 1.0, top - 0.2), (2, f"sp{k}", x + 2.365, top - 0.2),
-                       (2, f"sn{k}", x + 2.365, -top + 0.2)]
+            gate = x + SWITCH["w"] + 0.365
+            labels += [(2, f"cs{k}", middle, top - 0.2), (2, f"sp{k}", gate, top - 0.2),
+                       (2, f"sn{k}", gate, -top + 0.2)]
 
     # rails on the axis
     x0 = info["vss_stub"] - 0.35
