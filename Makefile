@@ -11,7 +11,7 @@ STIMULUS := benches/harness.spice benches/core_static.spice \
 	benches/stimulus_sfdr.spice benches/stimulus_function.spice benches/stimulus_step.spice
 BENCHES := step loop function startup calibrate rtl
 
-.PHONY: all test pytest signoff tables sfdr $(BENCHES)
+.PHONY: all test pytest signoff tables sfdr layout layout_png $(BENCHES)
 
 all: $(VVP) $(CORE) $(STIMULUS)
 
@@ -26,6 +26,20 @@ $(CORE) &: netlist/gen_core.py
 
 $(STIMULUS) &: benches/gen_stimulus.py pledac/bench_timing.py
 	$(PYTHON) benches/gen_stimulus.py
+
+# output stage layout, and its picture (KLayout's Python renders it)
+GDS := build/gds/outstage.gds
+PYTHON_EXE ?= python3
+
+layout: $(GDS)
+
+$(GDS): layout/outstage.py
+	$(PYTHON) layout/outstage.py $@
+
+layout_png: doc/outstage_layout.png
+
+doc/outstage_layout.png: $(GDS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $(GDS) $@
 
 # gm/ID tables at tt and ss_cold
 tables:

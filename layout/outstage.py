@@ -22,8 +22,8 @@ AMP = dict(tail=(70, 0.5), pair=(240, 0.15), sink=(30, 0.15), cascode=(20, 0.5),
 AMP_FIXED = dict(off=(0.42, 0.15), fix_n=(1, 0.15), fix_p=(2, 0.15))
 AMP_FINGER = dict(tail=10, pair=10, sink=5, cascode=5, top=20)
 UNARY_RATIO = 1
-AMP_MIN_WIDTH = 18
 BINARY_RATIO = 0.15
+AMP_MIN_WIDTH = 18
 
 # enable, tail gate and top bias
 SHARED = dict(enb_p=(0.84, 0.15), enb_n=(0.42, 0.15), en_p=(0.84, 0.15), en_n=(0.42, 0.15),
@@ -164,8 +164,6 @@ class Mos:
     def __init__(self, draw, x, y, kind, lengths, finger, cols, gates, top_room=0.0):
         if isinstance(lengths, (int, float)):
             lengths = [lengths] * len(gates)
-        self.kind, self.cols, self.gates = kind, cols, gates
-        self.nets = list(dict.fromkeys(cols))
         self.gate_nets = list(dict.fromkeys(gates))
         self.strips = []
         self.straps = {}
@@ -228,8 +226,7 @@ class Mos:
             draw.cuts("mcon", li, 0.17, 0.19, 0.0, min(0.06, (li.h - 0.17) / 2))
             self.strips.append((net, draw.box("met1", cx - 0.13, strip_low, cx + 0.13, strip_high)))
 
-        self.box = Box(x, strap_low if bottom else y, x1, strap_high if top else strip_high)
-        self.well = self.diff.grow(0.18)
+        self.box = Box(x, strap_low, x1, strap_high if top else strip_high)
 
     def terminals(self, net):
         return [strip for name, strip in self.strips if name == net]
@@ -237,12 +234,10 @@ class Mos:
 
 def interdigitate(count_a, count_b, source, drain_a, drain_b, gate_a, gate_b):
     """Columns and gates of two devices that share a source, in ABBA units of two fingers."""
-    units = []
     if count_a == 1 and count_b == 1:
         return [drain_a, source, drain_b], [gate_a, gate_b]
+    units, order, step = [], "ABBA", 0
     left_a, left_b = count_a // 2, count_b // 2
-    order = "ABBA"
-    step = 0
     while left_a or left_b:
         pick = order[step % 4]
         step += 1
@@ -280,17 +275,16 @@ def ring(draw, inner, kind, well=True):
         draw.box("tap", side)
         draw.box(implant, side.grow(0.125))
         along_x = name in ("bottom", "top")
-        contact = Box(side.x0 + (0.12 if along_x else 0), side.y0 + (0 if along_x else 0.12),
-                      side.x1 - (0.12 if along_x else 0), side.y1 - (0 if along_x else 0.12))
         if along_x:
-            contact = Box(contact.x0, side.cy - 0.085, contact.x1, side.cy + 0.085)
+            contact = Box(side.x0 + 0.12, side.cy - 0.085, side.x1 - 0.12, side.cy + 0.085)
+            strip = side
         else:
-            contact = Box(side.cx - 0.085, contact.y0 + 0.2, side.cx + 0.085, contact.y1 - 0.2)
+            contact = Box(side.cx - 0.085, side.y0 + 0.32, side.cx + 0.085, side.y1 - 0.32)
+            strip = Box(side.x0, outer.y0, side.x1, outer.y1)
         draw.cuts("licon", contact, 0.17, 0.17, 0.0, 0.0)
-        draw.box("li", side.grow(0, 0) if along_x else Box(side.x0, outer.y0, side.x1, outer.y1))
-        draw.cuts("mcon", Box(contact.x0, contact.y0, contact.x1, contact.y1), 0.17, 0.19,
-                  0.06 if along_x else 0.0, 0.0 if along_x else 0.06)
-        metal[name] = draw.box("met1", side if along_x else Box(side.x0, outer.y0, side.x1, outer.y1))
+        draw.box("li", strip)
+        draw.cuts("mcon", contact, 0.17, 0.19, 0.06 if along_x else 0.0, 0.0 if along_x else 0.06)
+        metal[name] = draw.box("met1", strip)
     if kind == "n" and well:
         draw.box("nwell", outer.grow(0.18))
     return metal, outer
@@ -310,8 +304,9 @@ class Row:
         self.draw = draw
         need = len(bus_nets) * (bus + bus_space) - bus_space + 0.1
         self.devices = {}
-        widths = [(lengths if isinstance(lengths, (int, float)) else sum(lengths)) * (1 if isinstance(lengths, list) else len(gates))
-                  + (len(gates) + 1) * SD for name, lengths, finger, cols, gates in parts]
+        widths = [(sum(lengths) if isinstance(lengths, list) else lengths * len(gates)) + (len(gates) + 1) * SD
+                  for name, lengths, finger, cols, gates in parts]
+        # spread the devices over min_width, to leave tracks for the trunks above them
         if len(parts) > 1 and sum(widths) + gap * (len(parts) - 1) < min_width - 1.4:
             gap = snap((min_width - 1.4 - sum(widths)) / (len(parts) - 1))
         cursor = x
@@ -402,7 +397,6 @@ def amplifier(name, ratio):
     draw = Drawing(name)
     trunks = Trunks(draw)
     size = {key: (snap(w * ratio), l) for key, (w, l) in AMP.items()}
-    size["pair"] = (snap(AMP["pair"][0] * ratio), AMP["pair"][1])
     margin, well_gap = 0.5, 0.45
 
     # input pair, interdigitated, in a well of its own on the tail
@@ -417,14 +411,7 @@ def amplifier(name, ratio):
     # folding sinks and cascodes
     sink_count, sink_finger = fingers(size["sink"][0], AMP_FINGER["sink"], even=True)
     cas_count, cas_finger = fingers(size["cascode"][0], AMP_FINGER["cascode"])
-    finger_n = min(sink_finger, cas_finger)
-    sink_count = max(sink_count, 2 * math.ceil(size["sink"][0] / finger_n / 2 - 1e-9))
-    sink_finger = snap(size["sink"][0] / sink_count)
-    cas_count = max(cas_count, math.ceil(size["cascode"][0] / finger_n - 1e-9))
-    cas_finger = snap(size["cascode"][0] / cas_count)
-    sink_cols, sink_gates = interdigitate(sink_count // 2 * 2 if sink_count > 1 else 1,
-                                          sink_count // 2 * 2 if sink_count > 1 else 1,
-                                          "vss", "fold_l", "fold_r", "mirror", "mirror")
+    sink_cols, sink_gates = interdigitate(sink_count, sink_count, "vss", "fold_l", "fold_r", "mirror", "mirror")
     n_y = pair_outer.y1 + 0.18 + well_gap + 0.41 + margin + STRAP_GAP + STRAP
     n_x = pair.box.x0
     folding = Row(draw, n_x, n_y, "n", [
@@ -457,6 +444,7 @@ def amplifier(name, ratio):
     low = pair_outer.y0 - 0.18
     t = trunks.add
     ports = {}
+
     # gate trunks, the narrowest straps first
     gates = [("inp", pair.strap("pair", "inp"), top), ("vb_nc", folding.strap("cas_l"), top),
              ("vb_nc_r", folding.strap("cas_r"), top), ("en_b", folding.strap("off"), top),
@@ -621,7 +609,7 @@ def half(name):
         draw.box("met2", x + 0.205, 0.17, x + 0.525, strip.y1)
         draw.box("via1", x + 0.29, strip.cy - 0.075, x + 0.44, strip.cy + 0.075)
 
-    # gate lines of the live pairs run to the top edge, drawn once the height is known
+    # tap strip down to the vss rail on the axis
     vss_x = row_end + 0.1
     draw.stack(1, 3, Box(vss_x - 0.2, strip.y0, vss_x + 0.2, strip.y1))
     draw.box("met3", vss_x - 0.2, 0, vss_x + 0.2, strip.y1)
@@ -646,6 +634,7 @@ def half(name):
     keep_u_ring, keep_u_outer = ring(draw, keep_u.box.grow(0.5), "p")
     tie_ring(draw, keep_u, "vss", keep_u_ring)
 
+    # The deep n-wells of the two halves must stay 6.3 um apart across the axis.
     cascode_y = 6.1
     hole_x = keep_u_outer.x1 + NODE_GAP + 0.45 + 1.2
     cas_u, hole_u = pocket(draw, hole_x + 1.2, cascode_y, UNARY_CASCODE, "node")
@@ -693,6 +682,7 @@ def half(name):
     draw.box("met3", riser_x - 0.6, SWITCH_BUS, riser_x + 0.6, rail_u.y1)
     draw.cuts("via2", Box(riser_x - 0.6, rail_u.y0, riser_x + 0.6, rail_u.y1), 0.2, 0.2, 0.1, 0.1)
     info["rail_u"], info["rail_b"], info["rail_out"] = rail_u, rail_b, rail_out
+
     # amplifiers
     amp_y = max(rail_out.y1 + 0.8, dnwell.y1 + 4.5 + 0.1)
     amps = {}
@@ -777,7 +767,7 @@ def half(name):
         span = (rail_out.x0 + rail_out.w * i / 3 + 0.5, rail_out.x0 + rail_out.w * (i + 1) / 3 - 0.5)
         x = trunks.add(rail_out.y0, rail_out.y1, [(2, rail_out)], x_range=span, name="outp")
         draw.cuts("via3", Box(x - TRUNK / 2, rail_out.y0, x + TRUNK / 2, rail_out.y1), 0.2, 0.2, 0.1, 0.1)
-    out_riser = draw.box("met4", rail_out.x0 + 0.5, rail_out.y0, rail_out.x1 - 0.5, rail_out.y1)
+    draw.box("met4", rail_out.x0 + 0.5, rail_out.y0, rail_out.x1 - 0.5, rail_out.y1)
     x = hole_u.cx
     out_riser = draw.box("met4", x - 1.0, rail_out.y0, x + 1.0, top)
     info["out_riser"] = out_riser
@@ -889,11 +879,13 @@ def build():
 
     # shared column
     trunks = Trunks(draw)
+    # The NMOS row hangs below the axis rails, so a throwaway copy measures its height first.
     probe = Drawing("probe")
     _, probe_n = shared_rows(probe, 0, 0, 0, SHARED_MIN_WIDTH)
     row_x = x_col + 0.5 + 0.41 + 0.18 + 0.3
-    y_p = 0.75 + 0.5 + 0.41 + 0.5 + 0.49 + 0.3
-    y_n = -0.75 - 0.5 - 0.41 - 0.5 - 0.3 - probe_n.box.y1
+    ring_gap = 0.5 + 0.41 + 0.5
+    y_p = rails["vb_ka"][1] + ring_gap + STRAP_GAP + STRAP + 0.3
+    y_n = rails["vdda"][0] - ring_gap - 0.3 - probe_n.box.y1
     pmos, nmos = shared_rows(draw, row_x, y_p, y_n, SHARED_MIN_WIDTH)
     p_ring, p_outer = ring(draw, pmos.box.grow(0.5), "n")
     n_ring, n_outer = ring(draw, nmos.box.grow(0.5), "p")

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Render a GDS to PNG with the kit's layer colours: $PYTHON_EXE layout/render.py IN.gds OUT.png."""
 import os
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 import klayout.lay as lay
@@ -11,6 +13,15 @@ WIDTH = 1400
 # Implants, markers and wells hide the devices at this scale, so only conducting layers are shown.
 SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
          (71, 20), (89, 44)}
+
+
+def tag(png, key, text):
+    """Add a tEXt chunk after the header, so the picture names what made it."""
+    data = png.read_bytes()
+    body = key.encode() + b"\0" + text.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    header_end = 8 + 25
+    png.write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
 def main():
@@ -37,6 +48,7 @@ def main():
     view.zoom_box(box)
     target.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(target), WIDTH, height)
+    tag(target, "Software", f"layout/render.py from {source.name}, drawn by layout/outstage.py (make layout_png)")
     print(f"{target}: {WIDTH} x {height} px")
 
 
