@@ -304,8 +304,8 @@ class Row:
         self.draw = draw
         need = len(bus_nets) * (bus + bus_space) - bus_space + 0.1
         self.devices = {}
-        widths = [(sum(lengths) if isinstance(lengths, list) else lengths * len(gates)) + (len(gates) + 1) * SD
-                  for name, lengths, finger, cols, gates in parts]
+        widths = [(sum(lengths) if isinstance(lengths, list) else lengths * len(gates))
+                  + (len(gates) + 1) * SD for name, lengths, finger, cols, gates in parts]
         # spread the devices over min_width, to leave tracks for the trunks above them
         if len(parts) > 1 and sum(widths) + gap * (len(parts) - 1) < min_width - 1.4:
             gap = snap((min_width - 1.4 - sum(widths)) / (len(parts) - 1))
@@ -411,7 +411,8 @@ def amplifier(name, ratio):
     # folding sinks and cascodes
     sink_count, sink_finger = fingers(size["sink"][0], AMP_FINGER["sink"], even=True)
     cas_count, cas_finger = fingers(size["cascode"][0], AMP_FINGER["cascode"])
-    sink_cols, sink_gates = interdigitate(sink_count, sink_count, "vss", "fold_l", "fold_r", "mirror", "mirror")
+    sink_cols, sink_gates = interdigitate(sink_count, sink_count, "vss", "fold_l", "fold_r",
+                                          "mirror", "mirror")
     n_y = pair_outer.y1 + 0.18 + well_gap + 0.41 + margin + STRAP_GAP + STRAP
     n_x = pair.box.x0
     folding = Row(draw, n_x, n_y, "n", [
@@ -593,9 +594,10 @@ def half(name):
     strip = Box(ROW_X0 - 0.6, tap_y, tap_end, tap_y + 0.41)
     draw.box("tap", strip)
     draw.box("psdm", strip.grow(0.125))
-    draw.cuts("licon", Box(strip.x0 + 0.12, strip.cy - 0.085, strip.x1 - 0.12, strip.cy + 0.085), 0.17, 0.17, 0, 0)
+    contacts = Box(strip.x0 + 0.12, strip.cy - 0.085, strip.x1 - 0.12, strip.cy + 0.085)
+    draw.cuts("licon", contacts, 0.17, 0.17, 0, 0)
     draw.box("li", strip)
-    draw.cuts("mcon", Box(strip.x0 + 0.12, strip.cy - 0.085, strip.x1 - 0.12, strip.cy + 0.085), 0.17, 0.19, 0, 0)
+    draw.cuts("mcon", contacts, 0.17, 0.19, 0, 0)
     draw.box("met1", strip)
     info["tap_strip"] = strip
 
@@ -646,7 +648,8 @@ def half(name):
     count, finger = fingers(BINARY_KEEP_ALIVE["w"], BINARY_KEEP_ALIVE["finger"])
     cols, gates = alternate(count, "vss", "bnode", "vb_ka")
     keep_b = Row(draw, dn_outer.x1 + NODE_GAP + 0.91, ka_y, "n",
-                 [("ka", BINARY_KEEP_ALIVE["l"], finger, cols, gates)], ["vss", "bnode"], bus=1.0, bus_space=0.4)
+                 [("ka", BINARY_KEEP_ALIVE["l"], finger, cols, gates)], ["vss", "bnode"],
+                 bus=1.0, bus_space=0.4)
     keep_b_ring, keep_b_outer = ring(draw, keep_b.box.grow(0.5), "p")
     tie_ring(draw, keep_b, "vss", keep_b_ring)
 
@@ -691,8 +694,8 @@ def half(name):
         cell_draw, box, ports, inner = amplifier(f"boost_amp_{key}", ratio)
         origin = (x - box.x0, amp_y - box.y0)
         draw.cell.add(gdstk.Reference(cell_draw.cell, origin))
-        amps[key] = dict(cell=cell_draw.cell, box=box.moved(*origin), ports={k: snap(v + origin[0]) for k, v in ports.items()},
-                         tail=inner["tail"].moved(*origin), origin=origin)
+        amps[key] = dict(box=box.moved(*origin), tail=inner["tail"].moved(*origin),
+                         ports={k: snap(v + origin[0]) for k, v in ports.items()})
         x = box.moved(*origin).x1 + 1.5
     amps_right = x
     amp_top = max(a["box"].y1 for a in amps.values())
