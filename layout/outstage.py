@@ -197,9 +197,10 @@ class Mos:
                 continue
             span_x0 = min(col_x[i] + SD for i, g in enumerate(gates) if g == net)
             span_x1 = max(col_x[i] + SD + lengths[i] for i, g in enumerate(gates) if g == net)
-            if span_x1 - span_x0 < 0.8:
+            # a short strap reaches past its finger, so that a trunk can find a free track on it
+            if span_x1 - span_x0 < 1.4:
                 middle = (span_x0 + span_x1) / 2
-                span_x0, span_x1 = middle - 0.4, middle + 0.4
+                span_x0, span_x1 = middle - 0.7, middle + 0.7
             if side < 0:
                 poly = Box(span_x0, strap_low, span_x1, y - gap)
             else:
@@ -300,7 +301,7 @@ def tie_ring(draw, row, net, sides):
 class Row:
     """Devices side by side on one baseline, joined by met2 buses along the row."""
 
-    def __init__(self, draw, x, y, kind, parts, bus_nets, gap=0.8, bus=0.4, bus_space=0.25, min_width=0.0):
+    def __init__(self, draw, x, y, kind, parts, bus_nets, gap=1.0, bus=0.4, bus_space=0.25, min_width=0.0):
         self.draw = draw
         need = len(bus_nets) * (bus + bus_space) - bus_space + 0.1
         self.devices = {}
@@ -347,7 +348,7 @@ class Row:
 class Trunks:
     """Vertical met3 connections, each on its own track, that drop onto met1 or met2 shapes."""
 
-    def __init__(self, draw, pitch=0.8):
+    def __init__(self, draw, pitch=0.7):
         self.draw, self.pitch, self.placed = draw, pitch, []
 
     def free(self, x, y0, y1):
@@ -446,13 +447,25 @@ def amplifier(name, ratio):
     t = trunks.add
     ports = {}
 
-    # gate trunks, the narrowest straps first
-    gates = [("inp", pair.strap("pair", "inp"), top), ("vb_nc", folding.strap("cas_l"), top),
-             ("vb_nc_r", folding.strap("cas_r"), top), ("en_b", folding.strap("off"), top),
-             ("en_b_r", folding.strap("fix_n"), top), ("top_gate", sources.strap("top"), top),
-             ("tail_gate", sources.strap("tail"), top), ("en", sources.strap("fix_p"), top)]
-    for key, strap, end in sorted(gates, key=lambda g: g[1].w):
-        ports[key] = t(strap.y0, end, [(1, strap)], name=key)
+    # Every gate trunk runs up to the band, so no two may share a track. Taking the straps in
+    # order of their right ends and each trunk as far left as it can go finds tracks whenever
+    # any assignment exists.
+    gates = [("inp", pair.strap("pair", "inp")), ("vb_nc", folding.strap("cas_l")),
+             ("vb_nc_r", folding.strap("cas_r")), ("en_b", folding.strap("off")),
+             ("en_b_r", folding.strap("fix_n")), ("top_gate", sources.strap("top")),
+             ("tail_gate", sources.strap("tail")), ("en", sources.strap("fix_p")),
+             ("mirror", folding.strap("sink"))]
+    edge = TRUNK / 2 + 0.1
+    last = -1e9
+    for key, strap in sorted(gates, key=lambda g: g[1].x1):
+        x = snap(max(strap.x0 + edge, last + trunks.pitch))
+        if x > strap.x1 - edge:
+            raise ValueError(f"no track for the {key} gate trunk")
+        if key == "mirror":
+            t(strap.y0, sources.buses["mirror"].y1, [(1, strap), (folding, "mirror"), (sources, "mirror")], x=x)
+        else:
+            ports[key] = t(strap.y0, top, [(1, strap)], x=x, name=key)
+        last = x
     ports["inn"] = t(low, pair.strap("pair", "inn").y1, [(1, pair.strap("pair", "inn"))], name="inn")
     span = (pair_outer.x0 + 0.6, max(pair_outer.x1, n_outer.x1, p_outer.x1) - 0.6)
     t(pair.buses["fold_l"].y0, folding.buses["fold_l"].y1,
@@ -461,8 +474,6 @@ def amplifier(name, ratio):
       [(pair, "fold_r"), (folding, "fold_r")], span, name="fold_r")
     t(pair.buses["tail"].y0, sources.buses["tail"].y1,
       [(pair, "tail"), (sources, "tail")], span, name="tail")
-    t(folding.strap("sink").y0, sources.buses["mirror"].y1,
-      [(1, folding.strap("sink")), (folding, "mirror"), (sources, "mirror")], name="mirror")
     ports["out"] = t(folding.buses["out"].y0, top,
                      [(folding, "out"), (sources, "out")], span, name="out")
     ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top,
@@ -714,14 +725,22 @@ def half(name):
     for strap, x in ((cas_u.strap("cascode"), cas_u.strap("cascode").x0 + 0.5),
                      (cas_b.strap("cascode"), cas_b.strap("cascode").x1 - 0.5)):
         trunks.placed += [(x - 0.2, strap.y0, strap.y1), (x + 0.2, strap.y0, strap.y1)]
-    for row, net, rail, span in ((keep_u, "node", rail_u, 3), (cas_u, "node", rail_u, 3),
-                                 (cas_u, "out", rail_out, 4), (cas_b, "bnode", rail_b, 1),
+    # several connections share the full-scale current of the unary cascode
+    for row, net, rail, span in ((keep_u, "node", rail_u, 4), (cas_u, "node", rail_u, 6),
+                                 (cas_u, "out", rail_out, 6), (cas_b, "bnode", rail_b, 1),
                                  (cas_b, "out", rail_out, 1), (keep_b, "bnode", rail_b, 1)):
         bar = row.buses[net]
         room = row.box.grow(0.4)
+        placed = 0
         for i in range(span):
             x_range = (room.x0 + room.w * i / span, room.x0 + room.w * (i + 1) / span)
-            trunks.add(bar.y0, rail.y1, [(row, net), (2, rail)], x_range=x_range, name=net)
+            try:
+                trunks.add(bar.y0, rail.y1, [(row, net), (2, rail)], x_range=x_range, name=net)
+                placed += 1
+            except ValueError:
+                continue
+        if not placed:
+            raise ValueError(f"no track from the {net} bus to its rail")
 
     # gate of the unary cascode to its resistor, on met4
     strap = cas_u.strap("cascode")
@@ -766,10 +785,17 @@ def half(name):
         draw.box("met2", x + 0.205, 0.17, x + 0.525, top)
 
     # output rail to the top edge on met4
-    for i in range(3):
-        span = (rail_out.x0 + rail_out.w * i / 3 + 0.5, rail_out.x0 + rail_out.w * (i + 1) / 3 - 0.5)
-        x = trunks.add(rail_out.y0, rail_out.y1, [(2, rail_out)], x_range=span, name="outp")
+    placed = 0
+    for i in range(6):
+        span = (rail_out.x0 + rail_out.w * i / 6 + 0.2, rail_out.x0 + rail_out.w * (i + 1) / 6 - 0.2)
+        try:
+            x = trunks.add(rail_out.y0, rail_out.y1, [(2, rail_out)], x_range=span, name="outp")
+        except ValueError:
+            continue
         draw.cuts("via3", Box(x - TRUNK / 2, rail_out.y0, x + TRUNK / 2, rail_out.y1), 0.2, 0.2, 0.1, 0.1)
+        placed += 1
+    if not placed:
+        raise ValueError("no track from the output rail to met4")
     draw.box("met4", rail_out.x0 + 0.5, rail_out.y0, rail_out.x1 - 0.5, rail_out.y1)
     x = hole_u.cx
     out_riser = draw.box("met4", x - 1.0, rail_out.y0, x + 1.0, top)
