@@ -877,8 +877,12 @@ def build():
         draw.box("via1", middle - 0.075, -0.075, middle + 0.075, 0.075)
         dummy = k in (-1, UNARY)
         draw.box("met2", middle - 0.16, -0.16, middle + 0.16, strip.y1 if dummy else top)
-        # A stub across the n half gives u_n the same coupling to each source line as u_p.
-        draw.box("met2", middle - 0.16, -strip.y1, middle + 0.16, 0)
+        # A stub across the n half gives u_n the same coupling to each source line as u_p, and
+        # a line on vss below it gives each sn line the neighbours of its sp line.
+        draw.box("met2", middle - 0.16, -strip.y0 + 0.3, middle + 0.16, 0)
+        if not dummy:
+            draw.box("met2", middle - 0.16, -top, middle + 0.16, -strip.y0)
+            draw.box("via1", middle - 0.075, -strip.cy - 0.075, middle + 0.075, -strip.cy + 0.075)
         if dummy:
             draw.box("via1", middle - 0.075, strip.cy - 0.075, middle + 0.075, strip.cy + 0.075)
         else:
