@@ -22,11 +22,16 @@ from pledac.wrdata import WaveformError, read_wrdata  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = "xdut.xcore"
 
-# Tolerances are set here on purpose. The tight set is the convergence run of the README: a tenth of the
-# relative tolerance and half the largest step.
+# Tolerances are set here on purpose, per bench. The tight set of each is its convergence run in the
+# README: a tenth of the relative tolerance and half the largest step. The step figures need the
+# finer set, because the settling time is the last exit from a band of 0.39 mV.
+COARSE = ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=1 klu"
+FINE = ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1 klu"
+FINEST = ".options reltol=1e-5 abstol=1e-14 vntol=1e-8 trtol=1 klu"
 TOLERANCES = {
-    "normal": (".options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=1 klu", "1n"),
-    "tight": (".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1 klu", "0.5n"),
+    "sfdr": {"normal": (COARSE, "1n"), "tight": (FINE, "0.5n")},
+    "function": {"normal": (COARSE, "1n"), "tight": (FINE, "0.5n")},
+    "step": {"normal": (FINE, "1n"), "tight": (FINEST, "0.5n")},
 }
 
 DECK = """PLEDAC {title}
@@ -95,7 +100,7 @@ def ns(seconds):
 
 
 def write_deck(name, codes, stop, saves, lets, columns, header, netlist, tolerance, changes):
-    options, max_step = TOLERANCES[tolerance]
+    options, max_step = TOLERANCES[name][tolerance]
     converter = wrap(["xdut", "clk", "iref", "boost_en"] + LOGIC_PINS + ["cmp_out", "outp", "outn", "vdda", "vss",
                                                                        "pledac"])
     return DECK.format(
@@ -116,8 +121,9 @@ def sfdr_figures(folder, header):
             out.write(f"{number},{frequency:.4f},{level:.2f}\n")
 
     wave = read_wrdata(folder / "sfdr.data", ["time", "supply", "supply_current"])
-    t_start = timing.t0(timing.SFDR_SETTLE)
-    inside = (wave["time"] >= t_start) & (wave["time"] <= t_start + spectrum.RECORD_PERIODS * timing.PERIOD)
+    window = read_wrdata(folder / "sfdr_window.data", ["t_start", "period"])
+    t_start, period = float(window["t_start"][0]), float(window["period"][0])
+    inside = (wave["time"] >= t_start) & (wave["time"] <= t_start + spectrum.RECORD_PERIODS * period)
     time = wave["time"][inside]
     power = -np.trapezoid(wave["supply"][inside] * wave["supply_current"][inside], time) / (time[-1] - time[0])
     print(f"fund_v = {result.fund_v:.6g}")
@@ -196,7 +202,7 @@ def simulate(name, tolerance, folder, header, netlist):
 def main():
     parser = argparse.ArgumentParser(description="one conversion bench at the corner that signoff sets")
     parser.add_argument("bench", choices=["sfdr", "step", "function"])
-    parser.add_argument("--tolerance", choices=sorted(TOLERANCES), default="normal")
+    parser.add_argument("--tolerance", choices=["normal", "tight"], default="normal")
     parser.add_argument("--figures-only", action="store_true",
                         help="take the figures from the data files already in SIGNOFF_DIR")
     arguments = parser.parse_args()

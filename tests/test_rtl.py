@@ -88,25 +88,26 @@ def test_cosim_bypass(tmp_path):
     log = result.stdout + result.stderr
     assert "Unable to open" not in log, log[-2000:]
     levels = ["therm21_end", "therm22_end", "bin0_end", "bin1_end", "bin2_end", "bin3_end",
-              "bin4_end", "trim0_end", "trim3_end", "cal_sel0_end", "ref_sel_end"]
+              "bin4_end", "trim0_end", "trim3_end", "cal_sel0_end", "ref_sel_end", "trim0_flush_high",
+              "trim0_flush_low"]
     delays = ["done_time", "therm0_delay", "therm1_delay", "therm21_delay", "bin0_delay",
               "bin3_delay", "therm0_rise"]
     values = parse_spice(log, levels + delays)
 
-    # code 0x2cd and every trim at mid code
+    # code 0x2cd and every trim at mid code, after every output was driven high, then low
     expected = {"therm21_end": 1.8, "therm22_end": 0.0, "bin0_end": 1.8, "bin1_end": 0.0,
                 "bin2_end": 1.8, "bin3_end": 1.8, "bin4_end": 0.0, "trim0_end": 0.0,
-                "trim3_end": 1.8, "cal_sel0_end": 0.0, "ref_sel_end": 0.0}
+                "trim3_end": 1.8, "cal_sel0_end": 0.0, "ref_sel_end": 0.0, "trim0_flush_high": 1.8,
+                "trim0_flush_low": 0.0}
     for name, level in expected.items():
         assert values[name] == pytest.approx(level, abs=0.05), name
 
     # cal_done on the third cal_clk edge after reset release (327.05 ns)
     assert values["done_time"] == pytest.approx(327.1e-9, abs=0.1e-9)
 
-    # bit delays 0.6 + 0.4 ((13 j) mod 36) / 35 ns, the input bridge samples on the time step
-    for name, target in [("therm0_delay", 0.600e-9), ("therm1_delay", 0.749e-9),
-                         ("therm21_delay", 0.840e-9), ("bin0_delay", 0.680e-9),
-                         ("bin3_delay", 0.714e-9)]:
-        assert values[name] == pytest.approx(target, abs=40e-12), name
-    assert values["therm1_delay"] - values["therm0_delay"] == pytest.approx(0.149e-9, abs=5e-12)
+    # Every bit leaves after the bridges' 1 ps and the model's 10 ps, and crosses half the supply
+    # at the middle of its 100 ps edge; the input bridge samples clk on the next time step.
+    for name in ("therm0_delay", "therm1_delay", "therm21_delay", "bin0_delay", "bin3_delay"):
+        assert values[name] == pytest.approx(61e-12, abs=40e-12), name
+    assert values["therm1_delay"] == pytest.approx(values["therm0_delay"], abs=5e-12)
     assert values["therm0_rise"] == pytest.approx(80e-12, abs=10e-12)

@@ -198,12 +198,16 @@ def test_sparse_record_raises():
         spectrum.sfdr(time, np.sin(time * 1e8), T_START)
 
 
-# Post script
+# Figures of the sfdr bench from its data files
+
+SUPPLY = 1.8
+SUPPLY_CURRENT = -9.7e-3
+
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sfdr_post.py")],
+        [sys.executable, str(ROOT / "benches" / "conversion.py"), "sfdr", "--figures-only"],
         cwd=ROOT,
         env=environment,
         capture_output=True,
@@ -221,10 +225,12 @@ def figures(output):
     return found
 
 
-def write_run(folder, amplitude=PEAK, count=TOTAL):
+def write_run(folder, amplitude=PEAK, count=TOTAL, current=SUPPLY_CURRENT):
     samples = tone(BIN, amplitude, 0.3, count) + tone(2 * BIN, amplitude * 1e-3, 1.1, count)
     time, value = held(samples)
-    write_wrdata(folder / "sfdr.data", ["time", "vdiff"], [time, value])
+    supply = np.full_like(time, SUPPLY)
+    drawn = np.where(time < T_START, 10 * current, current)
+    write_wrdata(folder / "sfdr.data", ["time", "vdiff", "supply", "supply_current"], [time, value, supply, drawn])
     shutil.copy(CASES / "sfdr_window.data", folder / "sfdr_window.data")
     return time, value
 
@@ -240,6 +246,18 @@ def test_post_prints_figures(tmp_path):
     assert printed["sfdr_db"] == pytest.approx(
         db(hold_response(BIN) / (1e-3 * hold_response(RECORD - 2 * BIN))), abs=0.1
     )
+    # power over the record alone, not the settling periods before it
+    assert printed["power_mw"] == pytest.approx(-SUPPLY * SUPPLY_CURRENT * 1e3, rel=1e-3)
+
+
+def test_post_needs_the_supply_columns(tmp_path):
+    time, value = held(tone(BIN, PEAK, 0.3))
+    write_wrdata(tmp_path / "sfdr.data", ["time", "vdiff"], [time, value])
+    shutil.copy(CASES / "sfdr_window.data", tmp_path / "sfdr_window.data")
+    completed = run_post(tmp_path)
+    assert completed.returncode != 0
+    assert "no column named supply" in completed.stdout
+    assert "power_mw" not in figures(completed.stdout)
 
 
 def test_post_refuses_low_fundamental(tmp_path):
@@ -290,7 +308,7 @@ def test_post_disagreeing_window(tmp_path):
 def test_post_without_run_folder():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     completed = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "sfdr_post.py")],
+        [sys.executable, str(ROOT / "benches" / "conversion.py"), "sfdr", "--figures-only"],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
     )
     assert completed.returncode != 0

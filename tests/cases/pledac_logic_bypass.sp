@@ -66,14 +66,18 @@ shell ln -sf "$ROOT/build/rtl/pledac_cosim.vvp" pledac_cosim.vvp
 save clk cal_done therm0 therm1 therm21 therm22 bin0 bin1 bin2 bin3 bin4 trim0 trim3 cal_sel0 ref_sel
 tran 100p 400n
 
+* every output high for the first nanosecond and low for the next
+meas tran trim0_flush_high find v(trim0) at=0.8n
+meas tran trim0_flush_low find v(trim0) at=1.9n
+
 * first code, launched by one clk edge
-meas tran done_time when v(cal_done)=0.9 rise=1
-meas tran therm0_time when v(therm0)=0.9 rise=1
-meas tran therm1_time when v(therm1)=0.9 rise=1
-meas tran therm21_time when v(therm21)=0.9 rise=1
-meas tran bin0_time when v(bin0)=0.9 rise=1
-meas tran bin3_time when v(bin3)=0.9 rise=1
-meas tran therm0_rise trig v(therm0) val=0.18 rise=1 targ v(therm0) val=1.62 rise=1
+meas tran done_time when v(cal_done)=0.9 rise=1 td=3n
+meas tran therm0_time when v(therm0)=0.9 rise=1 td=3n
+meas tran therm1_time when v(therm1)=0.9 rise=1 td=3n
+meas tran therm21_time when v(therm21)=0.9 rise=1 td=3n
+meas tran bin0_time when v(bin0)=0.9 rise=1 td=3n
+meas tran bin3_time when v(bin3)=0.9 rise=1 td=3n
+meas tran therm0_rise trig v(therm0) val=0.18 rise=1 td=3n targ v(therm0) val=1.62 rise=1 td=3n
 
 * levels at the end
 meas tran therm21_end find v(therm21) at=390n
@@ -102,7 +106,7 @@ echo "therm21_delay = $&therm21_delay"
 echo "bin0_delay = $&bin0_delay"
 echo "bin3_delay = $&bin3_delay"
 echo "therm0_rise = $&therm0_rise"
-print therm21_end therm22_end bin0_end bin1_end bin2_end bin3_end bin4_end trim0_end trim3_end cal_sel0_end ref_sel_end
+print trim0_flush_high trim0_flush_low therm21_end therm22_end bin0_end bin1_end bin2_end bin3_end bin4_end trim0_end trim3_end cal_sel0_end ref_sel_end
 .endc
 
 .end

@@ -1,0 +1,147 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pledac import bench_timing, headroom, logic_record, step  # noqa: E402
+from pledac.floorplan import centroid_order  # noqa: E402
+from pledac.wrdata import WaveformError  # noqa: E402
+
+WIDTH = 31 + 5 + 124 + 31 + 3
+
+
+def record_line(time_ps, therm=0, bins=0, trim=None, cal_sel=0, ref_sel=0, cmp_clk=0, cal_done=1):
+    trim = trim if trim is not None else int("1000" * 31, 2)
+    return (f"{time_ps} {therm:031b} {bins:05b} {trim:0124b} {cal_sel:031b} {ref_sel} {cmp_clk} "
+            f"{cal_done}")
+
+
+# decoder delays
+
+def test_decoder_delays_cover_the_spread_once():
+    delays = [logic_record.decoder_delay(j) for j in range(36)]
+    assert delays[0] == pytest.approx(0.6e-9)
+    assert delays[1] == pytest.approx(0.6e-9 + 0.4e-9 * 13 / 35)
+    assert min(delays) == pytest.approx(0.6e-9) and max(delays) == pytest.approx(1.0e-9)
+    assert len({round(d * 1e15) for d in delays}) == 36
+
+
+# input events
+
+def test_events_follow_the_bench_clock_and_codes():
+    codes = bench_timing.step_codes()
+    rows = logic_record.events(codes)
+    times = [row[0] for row in rows]
+    assert times == sorted(times)
+    first_rise = next(row for row in rows if row[1] == 1)
+    assert first_rise[0] == round((logic_record.OFFSET + bench_timing.rise(0)) * 1e12)
+    change = next(row for row in rows if row[5] == codes[-1])
+    expected = logic_record.OFFSET + bench_timing.code_change(bench_timing.STEP_BEFORE) + bench_timing.CODE_EDGE / 2
+    assert change[0] == round(expected * 1e12)
+    assert rows[0][3] == 0 and any(row[3] == 1 for row in rows)
+
+
+# record parsing
+
+def test_parse_keeps_changes_in_order():
+    text = "\n".join([record_line(0, cal_done=0), record_line(170000), record_line(2465050, therm=1, bins=16)])
+    changes = logic_record.parse(text)
+    assert changes["cal_done"] == [(0.0, 0), (170e-9, 1)]
+    assert changes["therm0"] == [(0.0, 0), (2465.05e-9, 1)]
+    assert changes["therm1"] == [(0.0, 0)]
+    assert changes["bin4"] == [(0.0, 0), (2465.05e-9, 1)]
+    assert changes["trim3"] == [(0.0, 1)] and changes["trim0"] == [(0.0, 0)]
+
+
+def test_parse_takes_the_last_value_at_one_instant():
+    text = "\n".join([record_line(0, cal_done=0), record_line(0, cal_done=1)])
+    assert logic_record.parse(text)["cal_done"] == [(0.0, 1)]
+
+
+@pytest.mark.parametrize("text", ["", "0 101", record_line(0).replace("1000", "x000", 1),
+                                  record_line(0)[:-40]])
+def test_parse_rejects_garbled_records(text):
+    with pytest.raises(WaveformError):
+        logic_record.parse(text)
+
+
+# sources
+
+def test_pwl_edge_sits_at_the_delay():
+    change = logic_record.OFFSET + 10e-9
+    points = logic_record.pwl([(0.0, 0), (change, 1)], 0.6e-9)
+    assert points == ["0 0", "10.5500n 0", "10.6500n {vdd}"]
+
+
+def test_pwl_starts_at_a_level_set_before_the_run():
+    points = logic_record.pwl([(0.0, 0), (100e-9, 1)], 0.6e-9)
+    assert points == ["0 {vdd}"]
+
+
+def test_cal_done_must_rise():
+    with pytest.raises(WaveformError):
+        logic_record.cal_done_time({"cal_done": [(0.0, 0)]})
+
+
+def test_recording_of_the_step(tmp_path):
+    codes = bench_timing.step_codes()
+    changes = logic_record.record(codes, tmp_path)
+    assert logic_record.cal_done_time(changes) < 0
+    # full scale reaches the decoder outputs one clk cycle after it is registered
+    rise = logic_record.OFFSET + bench_timing.rise(bench_timing.FIRST_RISE + bench_timing.STEP_BEFORE + 1)
+    for name in ("therm0", "therm30", "bin0", "bin4"):
+        assert changes[name] == [(0.0, 0), (pytest.approx(rise, abs=1e-12), 1)], name
+    for cell in range(31):
+        assert [level for _, level in changes[f"trim{4 * cell + 3}"]][-1] == 1
+        assert [level for _, level in changes[f"trim{4 * cell}"]][-1] == 0
+    assert changes["cal_sel0"][-1][1] == 0 and changes["ref_sel"][-1][1] == 0
+
+
+# switching gradient
+
+def test_gradient_along_the_code_order():
+    order = centroid_order()
+    instants = np.zeros(31)
+    for j, cell in enumerate(order):
+        instants[cell] = 300e-12 + j * 1e-12
+    spread, slope = step.switching_gradient(instants, order)
+    assert spread == pytest.approx(30e-12)
+    assert slope == pytest.approx(1e-12)
+
+
+def test_gradient_sign_follows_the_order():
+    order = centroid_order()
+    instants = np.zeros(31)
+    for j, cell in enumerate(order):
+        instants[cell] = 300e-12 - j * 0.5e-12
+    spread, slope = step.switching_gradient(instants, order)
+    assert spread == pytest.approx(15e-12)
+    assert slope == pytest.approx(-0.5e-12)
+
+
+def test_gradient_rejects_a_short_or_broken_set():
+    with pytest.raises(WaveformError):
+        step.switching_gradient(np.zeros(30), centroid_order())
+    broken = np.zeros(31)
+    broken[4] = np.nan
+    with pytest.raises(WaveformError):
+        step.switching_gradient(broken, centroid_order())
+
+
+# amplifier instance
+
+def test_unary_parameters_read_a_continued_line(tmp_path):
+    netlist = tmp_path / "outstage.spice"
+    netlist.write_text("* stage\nxaup v_cn u_p amp_up tail_gate top_gate vb_nc vg_fixed en en_b vdda vss\n"
+                       "+ boost_amp ratio=1 pair=240\nxabp a b c boost_amp ratio=0.15\n")
+    assert headroom.unary_parameters(netlist) == "ratio=1 pair=240"
+
+
+def test_unary_parameters_need_the_instance(tmp_path):
+    netlist = tmp_path / "outstage.spice"
+    netlist.write_text("* stage\nxabp a b c boost_amp ratio=0.15\n")
+    with pytest.raises(WaveformError):
+        headroom.unary_parameters(netlist)
