@@ -2,17 +2,19 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pledac.toml
+CONFIGS := signoff/pledac.toml signoff/outstage.toml
 CORNER ?= tt
 
 RTL := $(wildcard rtl/*.sv)
 VVP := build/rtl/pledac_cosim.vvp
 CORE := netlist/pledac_core.spice netlist/pledac.spice
+GDS := build/gds/outstage.gds
 STIMULUS := benches/harness.spice benches/core_static.spice benches/pledac_logic.spice
-BENCHES := step loop function startup calibrate rtl
+BENCHES := step loop function startup calibrate rtl latch_tran
 
-.PHONY: all test pytest signoff tables sfdr layout layout_png $(BENCHES)
+.PHONY: all test pytest signoff tables sfdr tolerance layout layout_png $(BENCHES)
 
-all: $(VVP) $(CORE) $(STIMULUS)
+all: $(VVP) $(CORE) $(STIMULUS) $(GDS)
 
 # logic for d_cosim
 $(VVP): $(RTL)
@@ -27,7 +29,6 @@ $(STIMULUS) &: benches/gen_stimulus.py
 	$(PYTHON) benches/gen_stimulus.py
 
 # output stage layout, and its picture (KLayout's Python renders it)
-GDS := build/gds/outstage.gds
 PYTHON_EXE ?= python3
 
 layout: $(GDS)
@@ -54,11 +55,15 @@ sfdr: all
 	cp build/signoff/pledac.sim.sfdr/spec/sfdr/$(CORNER)/sfdr_spectrum.csv build/sfdr_spectrum_$(CORNER).csv
 	@echo "spectrum in build/sfdr_spectrum_$(CORNER).csv"
 
-# the whole sign-off, as CI runs it
+# the step and SFDR at tt with a tenth of the relative tolerance and half the largest step
+tolerance: all
+	signoff sim $(CONFIG) step sfdr --corner tt -D tolerance=tight --out build/signoff/tolerance
+
+# the whole sign-off, as CI runs it: every configuration, whole, even after one fails
 test: pytest signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
