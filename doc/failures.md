@@ -89,18 +89,49 @@ lines inside a subcircuit, and signoff defines the parameter `vdd`. The supply p
 joined a floating node named `{vdd}`. Fix: the supply net is `vdda` inside every subcircuit.
 
 **A third of the latches did not switch.** With `save` naming a few nodes, the step run at tt left every
-third latch on its old code, and the step gave no value. The same deck with every vector saved, or a shorter
-run, switched them all. Cause not found. Fix: the conversion benches save every vector.
+third thermometer output (therm1, therm4, ... therm28) on its old code, at the logic pins themselves, and the
+step gave no value. Cause: ngspice 45's d_cosim compares each new output with event storage that it never
+initialises, so a bit whose first change matches the leftover value is never sent, and which bits those are
+follows the memory layout. The same deck with one bridge per bit still lost the same bits, and with the
+outputs driven high and then low in the first 2 ns (rtl/pledac_cosim.sv) lost none. Fix: that start in the
+co-simulation wrapper, and no co-simulation in the conversion benches at all (below).
 
-**A crash at ff_hot.** One step run at ff_hot ended with a segmentation fault of ngspice at the start of the
-transient. The same deck run again went on without fault. Cause not found; noted here so that a repeat is
-recognised.
+**Crashes by the length of the run folder's path.** ngspice ended co-simulated runs with a segmentation
+fault while reading the netlist, before d_cosim loaded Icarus, at some lengths of the deck's path and not at
+others (60 characters crashed every time, 56 and 64 never). The run folder's path follows the clone's, which
+is why CI failed by chance and a rerun passed, and the earlier crash at ff_hot was the same fault. In the crash
+a pointer held the text of a node name (xh.xlogi...). The calibrate deck crashed at 3 of 21 path lengths
+from 30 to 110 characters with the single dac_bridge of all 194 outputs, and at none with one bridge per bit.
+Fix: one output bridge per bit in benches/pledac_logic.spice, and the conversion benches run the RTL in Icarus
+first and drive the latches from its recorded outputs, with no XSPICE device at all.
+
+**The converter unpowered again.** The first run of the new conversion deck drew only the reference current:
+its supply node was named vdd on the continued instance line of the converter, and ngspice turned it into a
+new node named {vdd}, as it had inside the subcircuits. Fix: the deck's supply net is vdda too.
+
+**Transients stalled at the p-well junctions.** With the kit's p-well to deep n-well diode on the four
+combining nodes, every conversion run stopped with "timestep too small" at the diode within 60 ns, at every
+setting of the integration method and tolerances tried (trap and gear, trtol 1 and 7, abstol 1e-12 and
+1e-10, itl4 100). The model carries rs = 0.9 nohm, which ngspice divides by the area in um2, so a few pohm sit
+in series with the junction. Double precision then leaves its current wrong by microamperes: alone behind 1
+kohm the diode lifted its node 14 mV, and behind 1 Mohm the transient operating point failed. Without rs the
+same node sat exactly at its source. Fix: netlist/pwell_junction.spice carries each junction as the
+capacitance that the same model's junction parameters give at the well's bias, within 1% of the kit diode's
+small-signal value at all four corners (tests/test_pwell_junction.py). A first version computed the
+temperature terms from temper, which made ngspice turn the capacitor into a behavioural source that stalled
+as well; tc1 and tc2 now carry them.
+
+**Settling figure moved with the tolerance.** At reltol 1e-3 the step's settling time was 2.15 ns against
+1.99 ns at 1e-4 (7.4% apart) in step runs at tt on the schematic, because the figure is the last exit from a
+0.39 mV band. Fix: the step bench runs at reltol 1e-4, which agrees with 1e-5 and half the largest step within
+1.2% on every step figure.
 
 **A bow of 1.5 LSB in the code error.** The first function run gave 1.48 LSB of worst code error against the
 endpoint line, while operating points at nine codes gave under 0.02 LSB. The transient's first operating
 point sees the logic's outputs still undefined, and the bias then drifts with a time constant of about
-0.3 us. The codes rise with time, so the drift showed as a bow. Fix: clk starts 2 us into the run. The code
-error is now 0.034 LSB at tt in the function bench of the sign-off run.
+0.3 us. The codes rise with time, so the drift showed as a bow. Fix: clk starts 2 us into the run. Since the
+conversion benches drive the logic pins from the recorded RTL, their first operating point sees every output
+defined, and clk starts 20 ns in.
 
 **Trim steps kicked the bias.** A trim branch that was cut left its source device in triode, and the change of
 its channel charge at every trial step moved vb_src by several mV, which had not settled at the strobe 80 ns
