@@ -12,7 +12,7 @@ GDS := build/gds/outstage.gds
 STIMULUS := benches/harness.spice benches/core_static.spice benches/pledac_logic.spice
 BENCHES := step loop function startup calibrate rtl latch_tran
 
-.PHONY: all test pytest signoff tables sfdr tolerance layout layout_png $(BENCHES)
+.PHONY: all test pytest signoff tables sfdr tolerance rounds layout layout_png $(BENCHES)
 
 all: $(VVP) $(CORE) $(STIMULUS) $(GDS)
 
@@ -58,6 +58,10 @@ sfdr: all
 # the step and SFDR at tt with a tenth of the relative tolerance and half the largest step
 tolerance: all
 	signoff sim $(CONFIG) step sfdr --corner tt -D tolerance=tight --out build/signoff/tolerance
+
+# the conversion and calibration benches eight at a time, three rounds, to show that none crashes
+rounds: all
+	$(PYTHON) benches/rounds.py
 
 # the whole sign-off, as CI runs it: every configuration, whole, even after one fails
 test: pytest signoff
