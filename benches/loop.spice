@@ -36,28 +36,43 @@ cloadn vdd outn 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Each run also keeps the combining node and v_cn, so the post script can take the amplifier's
+* transconductance and the follower apart. The sweep runs to 100 GHz to find the folding pole.
+set loops = ( up un bp bn )
+set nodes = ( u_p u_n b_p b_n )
+set runs = ( voltage current )
 foreach code 0 1023
   if $code = 0
     alter vlevel dc = 0
   else
     alter vlevel dc = $&supply
   end
-  foreach loop up un bp bn
-    alter vprobe_{$loop} ac = 1
-    ac dec 40 1e4 1e10
-    let amp_re = real(v(amp_{$loop}))
-    let amp_im = imag(v(amp_{$loop}))
-    let gate_re = real(v(gate_{$loop}))
-    let gate_im = imag(v(gate_{$loop}))
-    wrdata loop_{$loop}_{$code}_voltage.data amp_re amp_im gate_re gate_im
-    alter vprobe_{$loop} ac = 0
-
-    alter iprobe_{$loop} ac = 1
-    ac dec 40 1e4 1e10
-    let forward_re = -real(i(vprobe_{$loop}))
-    let forward_im = -imag(i(vprobe_{$loop}))
-    wrdata loop_{$loop}_{$code}_current.data forward_re forward_im
-    alter iprobe_{$loop} ac = 0
+  foreach k 1 2 3 4
+    set loop = $loops[$k]
+    set node = $nodes[$k]
+    foreach r 1 2
+      set run = $runs[$r]
+      if $r = 1
+        alter vprobe_{$loop} ac = 1
+      else
+        alter iprobe_{$loop} ac = 1
+      end
+      ac dec 40 1e4 1e11
+      let amp_re = real(v(amp_{$loop}))
+      let amp_im = imag(v(amp_{$loop}))
+      let gate_re = real(v(gate_{$loop}))
+      let gate_im = imag(v(gate_{$loop}))
+      let forward_re = -real(i(vprobe_{$loop}))
+      let forward_im = -imag(i(vprobe_{$loop}))
+      let node_re = real(v(xcore.xcore.{$node}))
+      let node_im = imag(v(xcore.xcore.{$node}))
+      let input_re = real(v(xcore.xcore.{$node}) - v(xcore.xcore.v_cn))
+      let input_im = imag(v(xcore.xcore.{$node}) - v(xcore.xcore.v_cn))
+      wrdata loop_{$loop}_{$code}_{$run}.data amp_re amp_im gate_re gate_im forward_re forward_im
++ node_re node_im input_re input_im
+      alter vprobe_{$loop} ac = 0
+      alter iprobe_{$loop} ac = 0
+    end
   end
 end
 .endc

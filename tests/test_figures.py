@@ -176,6 +176,82 @@ def test_open_or_garbled_loop_gives_no_value():
         loop.figures(frequency, gain)
 
 
+def amplifier_runs(transconductance=3e-3, pole=4e9, resistance=150e3, capacitance=0.5e-12):
+    """Two probe runs of an amplifier with a known transconductance and output admittance."""
+    frequency = np.logspace(4, 11, 281)
+    s = 2j * np.pi * frequency
+    gm = transconductance / (1 + s / (2 * np.pi * pole))
+    admittance = 1 / resistance + s * capacitance
+    runs = []
+    for node, out in ((0.9 - 0.1j, -0.3 + 0.0j), (0.2 + 0.05j, 1.0 + 0.4j)):
+        node = np.full(frequency.size, node)
+        out = np.full(frequency.size, out)
+        runs.append((node, out, -gm * node - admittance * out))
+    return frequency, runs
+
+
+def test_amplifier_from_two_runs():
+    frequency, runs = amplifier_runs()
+    result = loop.amplifier(frequency, runs)
+    assert result.transconductance == pytest.approx(3e-3, rel=1e-6)
+    assert result.gain_db == pytest.approx(20 * math.log10(3e-3 * 150e3), abs=0.01)
+    assert result.fold_pole_hz == pytest.approx(4e9, rel=0.02)
+
+
+def test_amplifier_catches_a_factor_of_two_and_a_swapped_sign():
+    frequency, runs = amplifier_runs(transconductance=6e-3, pole=2e9)
+    result = loop.amplifier(frequency, runs)
+    assert result.transconductance == pytest.approx(6e-3, rel=1e-6)
+    assert result.fold_pole_hz == pytest.approx(2e9, rel=0.02)
+    frequency, runs = amplifier_runs(transconductance=-3e-3)
+    with pytest.raises(WaveformError, match="does not oppose"):
+        loop.amplifier(frequency, runs)
+
+
+def test_amplifier_rejects_runs_it_cannot_separate():
+    frequency, runs = amplifier_runs()
+    with pytest.raises(WaveformError, match="do not separate"):
+        loop.amplifier(frequency, [runs[0], runs[0]])
+    with pytest.raises(WaveformError, match="exactly two"):
+        loop.amplifier(frequency, runs[:1])
+    node, out, current = runs[1]
+    current = current.copy()
+    current[7] = np.nan
+    with pytest.raises(WaveformError, match="NaN"):
+        loop.amplifier(frequency, [runs[0], (node, out, current)])
+
+
+def test_corner_frequency_of_a_follower():
+    frequency = np.logspace(4, 11, 281)
+    follower = 0.95 / (1 + 1j * frequency / 5e9)
+    assert loop.corner_frequency(frequency, follower) == pytest.approx(5e9, rel=0.01)
+    with pytest.raises(WaveformError, match="never falls"):
+        loop.corner_frequency(frequency, np.full(frequency.size, 0.95 + 0j))
+    with pytest.raises(WaveformError, match="too few"):
+        loop.corner_frequency(frequency[:2], follower[:2])
+
+
+def test_summary_takes_the_worst_in_both_orders():
+    frequency, fast = two_pole(second=3e9)
+    _, slow = two_pole(dc=300.0, second=1e9)
+    loops = [loop.figures(frequency, fast), loop.figures(frequency, slow)]
+    frequency, wide = amplifier_runs(pole=6e9)
+    _, narrow = amplifier_runs(pole=3e9)
+    amplifiers = [loop.amplifier(frequency, wide), loop.amplifier(frequency, narrow)]
+    first = loop.summary(loops, amplifiers, [4e9, 3.5e9])
+    second = loop.summary(loops[::-1], amplifiers[::-1], [3.5e9, 4e9])
+    assert first == second
+    assert first["crossover_min_hz"] == pytest.approx(loops[1].crossover_hz)
+    assert first["crossover_max_hz"] == pytest.approx(loops[0].crossover_hz)
+    assert first["dc_gain_min_db"] == pytest.approx(20 * math.log10(300.0), abs=0.01)
+    assert first["fold_pole_min_hz"] == pytest.approx(3e9, rel=0.02)
+    assert first["node_pole_keep_alive_min_hz"] == 3.5e9
+    assert first["pm_min_deg"] == pytest.approx(min(result.phase_margin_deg for result in loops))
+    assert loops[0].phase_margin_deg != pytest.approx(loops[1].phase_margin_deg, abs=0.5)
+    with pytest.raises(WaveformError, match="no loop"):
+        loop.summary(loops, amplifiers, [])
+
+
 # start-up
 
 def startup_wave(delays, final=(0.6, 0.6, 0.6, 0.6, 0.6)):
