@@ -41,6 +41,10 @@ set wr_vecnames
 set loops = ( up un bp bn )
 set nodes = ( u_p u_n b_p b_n )
 set runs = ( voltage current )
+* Only the probes and nodes are kept, to save memory.
+save v(amp_up) v(amp_un) v(amp_bp) v(amp_bn) v(gate_up) v(gate_un) v(gate_bp) v(gate_bn)
++ v(xcore.xcore.u_p) v(xcore.xcore.u_n) v(xcore.xcore.b_p) v(xcore.xcore.b_n) v(xcore.xcore.v_cn)
++ i(vprobe_up) i(vprobe_un) i(vprobe_bp) i(vprobe_bn)
 foreach code 0 1023
   if $code = 0
     alter vlevel dc = 0

@@ -76,8 +76,8 @@ xcc vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * settles at the knee of the real stack at this corner, and the resistor adds the margin
 * above it. Half of the lvt diode's current leaves through the 9-unit sink on v_cn.
 xcnp vg_fixed mir vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* lvt diode at 16 uA/um, the unary cascode's density at full scale
-xfixd vg_fixed vg_fixed v_cn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* lvt diode at 11 uA/um, between the unary cascode's densities at keep-alive and full scale
+xfixd vg_fixed vg_fixed v_cn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xcns0 v_cn vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcns1 v_cn vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcns2 v_cn vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -113,7 +113,7 @@ xnsd vb_ns vb_ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * regulating device above vss, so the mirror copies the left branch exactly.
 xncp vb_nc mir vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xncd vb_nc vb_nc nc_src vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.25 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xncr nc_src nc_src vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xncr nc_src nc_src vss vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.18 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * vb_ka, 10 uA
 xkap vb_ka mir vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

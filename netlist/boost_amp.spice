@@ -38,12 +38,14 @@ xcas_r out reg fold_r vss sky130_fd_pr__nfet_01v8_lvt w={50*ratio} l=0.25
 * regulation of the output cascode
 * A local gain stage holds the right folding node at one lvt V_GS above vss (0.5 to 0.7 V) and
 * multiplies the cascode's output resistance by about 30. The plain cascode left the DC loop
-* gain at 47 to 49 dB at ff_hot. 50 uA at 6 uA/um.
+* gain at 47 to 49 dB at ff_hot. 80 uA keeps the local loop fast enough for a 4 GHz folding pole
+* at ff_hot. L=0.18, because the lvt model at L=0.15 and a few um width stalled the transient
+* (time step too small) at ss_hot.
 * reg scales this stage apart from ratio, because a small amplifier's local loop is slower.
-xreg reg fold_r vss vss sky130_fd_pr__nfet_01v8_lvt w={8*reg} l=0.15
+xreg reg fold_r vss vss sky130_fd_pr__nfet_01v8_lvt w={8*reg} l=0.18
 + ad={1.16*reg} as={1.16*reg+1.16} pd={8*reg+0.6} ps={8*reg+8.6}
-xregl reg top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={100*reg} l=0.5
-+ ad={14.5*reg} as={14.5*reg+2.9} pd={100*reg+3} ps={100*reg+24}
+xregl reg top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={160*reg} l=0.5
++ ad={23.2*reg} as={23.2*reg+2.9} pd={160*reg+5} ps={160*reg+26}
 
 * output branch, cascoded top at 0.3 mA
 * The two devices share about 0.33 V under vdda at ss_hot with the gate at full scale, near

@@ -93,12 +93,13 @@ xrgup gate_up hold_up vss sky130_fd_pr__res_high_po_5p73 l=1.3
 xrgun gate_un hold_un vss sky130_fd_pr__res_high_po_5p73 l=1.3
 xcgup vss hold_up vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcgun vss hold_un vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* The binary amplifiers are the unary one at 0.15 scale. Their capacitor is a little over 0.15
-* of the unary one, because the small cascode adds less Miller capacitance to its gate.
-xrgbp gate_bp hold_bp vss sky130_fd_pr__res_high_po_0p69 l=1
-xrgbn gate_bn hold_bn vss sky130_fd_pr__res_high_po_0p69 l=1
-xcgbp vss hold_bp vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xcgbn vss hold_bn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* The binary amplifiers are the unary one at 0.2 scale. Their capacitor is a little over 0.2 of
+* the unary one, because the small cascode adds less Miller capacitance to its gate. At 0.15
+* scale the 7.5 um lvt folding cascodes stalled the transient at ss_hot.
+xrgbp gate_bp hold_bp vss sky130_fd_pr__res_high_po_0p69 l=0.5
+xrgbn gate_bn hold_bn vss sky130_fd_pr__res_high_po_0p69 l=0.5
+xcgbp vss hold_bp vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=4 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xcgbn vss hold_bn vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=4 ad=0.841 as=0.841 pd=6.38 ps=6.38
 
 * keep-alive sinks, 10 uA/um on vb_ka
 * 1 mA into each unary node and 0.25 mA into each binary node hold the node poles above 4 GHz
@@ -112,9 +113,9 @@ xkbn b_n vb_ka vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58
 xaup v_cn u_p amp_up tail_gate top_gate topl_gate vb_pc vb_nc vg_fixed en en_b vdda vss boost_amp ratio=1
 xaun v_cn u_n amp_un tail_gate top_gate topl_gate vb_pc vb_nc vg_fixed en en_b vdda vss boost_amp ratio=1
 xabp v_cn b_p amp_bp tail_gate top_gate topl_gate vb_pc vb_nc vg_fixed en en_b vdda vss boost_amp
-+ ratio=0.15 reg=0.3
++ ratio=0.2 reg=0.3
 xabn v_cn b_n amp_bn tail_gate top_gate topl_gate vb_pc vb_nc vg_fixed en en_b vdda vss boost_amp
-+ ratio=0.15 reg=0.3
++ ratio=0.2 reg=0.3
 
 * shared lines, decoupled here
 * The four pairs kick v_cn through their gate capacitance. Without a local capacitor the line
