@@ -51,6 +51,13 @@ xpd vdda rsb cd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xfh ref ref_sel ch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xph vdda rsb ch vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* REF bus load
+* CAL carries the select drains of all 31 cells, so the StrongARM's kickback moved the
+* lighter REF bus further at every strobe. Thirty dummies with their gates off and source
+* and drain both on REF, each half a select switch wide, give REF the junction and overlap
+* of the 30 idle select drains on CAL and draw no current.
+xdummy ref vss ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30 mult=30
+
 * steering pairs
 * Scaled from the unary pair (2 um at 125 uA); the small bits take the narrowest device.
 xp0 b_p d0p r0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
