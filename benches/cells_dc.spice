@@ -1,12 +1,8 @@
-* unary cell and binary array: trim steps, weights, output resistance and headroom
+PLEDAC unary cell and binary array: trim steps, weights, output resistance and headroom
 
-.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/bias.spice
-.include ../netlist/unary_source.spice
-.include ../netlist/binary_array.spice
-.param vdd=1.8
-.temp 27
+.csparam supply = {vdd}
 
+* supply and reference
 vdd vdd 0 {vdd}
 iref vdd iref 62.5u
 xbias iref vb_src vb_cas v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed vdd 0 bias
@@ -40,141 +36,128 @@ xbin d0p d1p d2p d3p d4p d0n d1n d2n d3n d4n ref_sel b_p b_n ref vb_src vb_cas v
 
 .control
 set num_threads=1
-* Every op opens a new plot, so values carried between runs are kept in variables.
-op
-let supply = v(vdd)
-set vhigh = "$&supply"
+let nominal = 62.5e-6 / 16
+let high = supply
+set high = "$&high"
 
-* unary cell against trim code, at 0.6 V and on the CAL bus at 0.9 V
-set previous = 0
-set worst_step = 0
+* combining nodes at V_CN of this corner
+op
+let node = v(v_cn)
+set node = "$&node"
+alter vout dc = $node
+alter vbp dc = $node
+alter vbn dc = $node
+
+* binary bits, one at a time into b_p
+setplot const
+let bits = vector(5)
+foreach bit 0 1 2 3 4
+  alter vd{$bit}p dc = $high
+  alter vd{$bit}n dc = 0
+  op
+  let amps = -i(vbp)
+  set amps = "$&amps"
+  setplot const
+  let bits[$bit] = $amps
+  alter vd{$bit}p dc = 0
+  alter vd{$bit}n dc = $high
+end
+setplot const
+let lsb = mean(bits) * 5 / 31
+let bit_errors = bits / lsb - 2 ^ vector(5)
+
+* unary cell against trim code, at V_CN and on the CAL bus
+let run = vector(16)
+let shift = vector(16)
 let code = 0
-set code = 0
 while code < 16
-  let b0 = (code % 2) * $vhigh
-  let b1 = (floor(code / 2) % 2) * $vhigh
-  let b2 = (floor(code / 4) % 2) * $vhigh
-  let b3 = (floor(code / 8) % 2) * $vhigh
-  set b0 = "$&b0"
-  set b1 = "$&b1"
-  set b2 = "$&b2"
-  set b3 = "$&b3"
-  alter vt0 dc = $b0
-  alter vt1 dc = $b1
-  alter vt2 dc = $b2
-  alter vt3 dc = $b3
+  set code = "$&code"
+  let level = (code % 2) * $high
+  alter vt0 dc = $&level
+  let level = (floor(code / 2) % 2) * $high
+  alter vt1 dc = $&level
+  let level = (floor(code / 4) % 2) * $high
+  alter vt2 dc = $&level
+  let level = (floor(code / 8) % 2) * $high
+  alter vt3 dc = $&level
   alter vsel dc = 0
   op
-  let run_lsb = -i(vout) / 3.906e-6
-  let run_error_lsb = run_lsb - 30 - 0.25 * $code
-  set run = "$&run_lsb"
-  echo "code $code"
-  print run_lsb run_error_lsb
-  if $code > 0
-    let step_error_pct = ((run_lsb - $previous) / 0.25 - 1) * 100
-    print step_error_pct
-    let worst = abs(step_error_pct)
-    if worst > $worst_step
-      set worst_step = "$&worst"
-    end
-  end
-  set previous = "$run"
-  alter vsel dc = $vhigh
+  let amps = -i(vout)
+  set run_amps = "$&amps"
+  alter vsel dc = $high
   op
-  let cal_lsb = -i(vcal) / 3.906e-6
-  let cal_error_lsb = cal_lsb - 30 - 0.25 * $code
-  let cal_shift_lsb = cal_lsb - $run
-  print cal_lsb cal_error_lsb cal_shift_lsb
-  let code = $code + 1
-  set code = "$&code"
+  let amps = -i(vcal)
+  set cal_amps = "$&amps"
+  setplot const
+  let run[code] = $run_amps
+  let shift[code] = ($cal_amps - $run_amps) / lsb
+  let code = code + 1
 end
-echo "cells_worst_step_error_pct = $worst_step"
+let steps = vector(15)
+let index = 0
+while index < 15
+  let steps[index] = run[index + 1] - run[index]
+  let index = index + 1
+end
+let step_errors = (steps / (lsb / 4) - 1) * 100
+let trim_step_error_pct = vecmax(abs(step_errors))
+let trim_span_lsb = (run[15] - run[0]) / lsb
+let cell_mid_lsb = run[8] / lsb
+let cal_shift_lsb = vecmax(abs(shift))
 
 * output resistance at code 8
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
-alter vt3 dc = $vhigh
+alter vt3 dc = $high
 alter vsel dc = 0
-alter vout dc = 0.55
+let low_node = $node - 0.05
+alter vout dc = $&low_node
 op
-let i_low = -i(vout)
-set i_low = "$&i_low"
-alter vout dc = 0.65
+let amps = -i(vout)
+set low_amps = "$&amps"
+let high_node = $node + 0.05
+alter vout dc = $&high_node
 op
-let cell_rout_mohm = 0.1 / (-i(vout) - $i_low) / 1e6
-print cell_rout_mohm
+let amps = -i(vout)
+set high_amps = "$&amps"
 
-* headroom with the output at v_cn
-let cn = v(v_cn)
-set cn = "$&cn"
-alter vout dc = $cn
+* headroom with the output at V_CN
+alter vout dc = $node
 op
-let v_cn_v = v(v_cn)
-let src_vds_margin_v = v(xcell.src) - @m.xcell.xsrc0.msky130_fd_pr__nfet_01v8[vdsat]
-let cas_vds_margin_v = v(xcell.top) - v(xcell.src) - @m.xcell.xcas.msky130_fd_pr__nfet_01v8[vdsat]
-print v_cn_v src_vds_margin_v cas_vds_margin_v
-alter vout dc = 0.6
-
-* binary bits, one at a time into b_p
-alter vd0p dc = $vhigh
-alter vd0n dc = 0
-op
-let bit0_lsb = -i(vbp) / 3.906e-6
-let bit0_error_lsb = bit0_lsb - 1
-print bit0_lsb bit0_error_lsb
-alter vd0p dc = 0
-alter vd0n dc = $vhigh
-
-alter vd1p dc = $vhigh
-alter vd1n dc = 0
-op
-let bit1_lsb = -i(vbp) / 3.906e-6
-let bit1_error_lsb = bit1_lsb - 2
-print bit1_lsb bit1_error_lsb
-alter vd1p dc = 0
-alter vd1n dc = $vhigh
-
-alter vd2p dc = $vhigh
-alter vd2n dc = 0
-op
-let bit2_lsb = -i(vbp) / 3.906e-6
-let bit2_error_lsb = bit2_lsb - 4
-print bit2_lsb bit2_error_lsb
-alter vd2p dc = 0
-alter vd2n dc = $vhigh
-
-alter vd3p dc = $vhigh
-alter vd3n dc = 0
-op
-let bit3_lsb = -i(vbp) / 3.906e-6
-let bit3_error_lsb = bit3_lsb - 8
-print bit3_lsb bit3_error_lsb
-alter vd3p dc = 0
-alter vd3n dc = $vhigh
-
-alter vd4p dc = $vhigh
-alter vd4n dc = 0
-op
-let bit4_lsb = -i(vbp) / 3.906e-6
-let bit4_error_lsb = bit4_lsb - 16
-print bit4_lsb bit4_error_lsb
-alter vd4p dc = 0
-alter vd4n dc = $vhigh
+let source_margin = v(xcell.src) - @m.xcell.xsrc.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_margin = v(xcell.top) - v(xcell.src) - @m.xcell.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+set source_margin = "$&source_margin"
+set cascode_margin = "$&cascode_margin"
 
 * dummy and half step, parked on vdd
-let dummy_lsb = @m.xbin.xpd.msky130_fd_pr__nfet_01v8[id] / 3.906e-6
-let half_lsb = @m.xbin.xph.msky130_fd_pr__nfet_01v8[id] / 3.906e-6
-let dummy_error_lsb = dummy_lsb - 1
-let half_error_lsb = half_lsb - 0.125
-print dummy_lsb dummy_error_lsb half_lsb half_error_lsb
+let dummy = @m.xbin.xpd.msky130_fd_pr__nfet_01v8[id]
+let half = @m.xbin.xph.msky130_fd_pr__nfet_01v8[id]
+set dummy = "$&dummy"
+set half = "$&half"
 
 * REF bus with ref_sel high
-alter vref_sel dc = $vhigh
+alter vref_sel dc = $high
 op
-let ref_lsb = -i(vref) / 3.906e-6
-let ref_error_lsb = ref_lsb - 32.125
-print ref_lsb ref_error_lsb
+let amps = -i(vref)
+set ref_amps = "$&amps"
+
+* figures
+setplot const
+let lsb_ua = lsb * 1e6
+let cell_rout_mohm = 0.1 / ($high_amps - $low_amps) / 1e6
+let v_cn_v = $node
+let source_vds_margin_v = $source_margin
+let cascode_vds_margin_v = $cascode_margin
+let binary_worst_error_lsb = vecmax(abs(bit_errors))
+let dummy_error_lsb = $dummy / lsb - 1
+let half_error_lsb = $half / lsb - 0.125
+let ref_error_lsb = $ref_amps / lsb - 32.125
+print trim_step_error_pct trim_span_lsb cell_mid_lsb cal_shift_lsb lsb_ua
+print cell_rout_mohm v_cn_v source_vds_margin_v cascode_vds_margin_v
+print binary_worst_error_lsb dummy_error_lsb half_error_lsb ref_error_lsb
+echo "trim step errors in percent, codes 0 to 15"
+print step_errors
 quit
 .endc
 

@@ -9,30 +9,41 @@
 * mismatch draw, scaled by the kit to the whole area, which has the spread of their sum.
 xsrc src vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30 mult=30
 
-* trim branches, 0.25 to 2 LSB
-* 1 and 2 LSB are whole units. The fractions keep the unit width and take a longer channel,
-* with L set in simulation, because narrower devices or series stacks miss their ratio by
-* 7 to 13%.
-xtr0 tr0 vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=12.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtr1 tr1 vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=5.92 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtr2 tr2 vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtr3 tr3 vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* trim DAC, 0.25 to 2 LSB
+* Sixteen identical devices share the current of one group of units, so each carries a
+* quarter of it: one for bit 0, two for bit 1, four for bit 2, eight for bit 3 and one that
+* is parked. The bit weights then come from identical devices alone. Branches of unit width
+* with longer channels drifted from the unit by up to 14% of a step over the corners,
+* because long and short devices of the kit follow process and temperature differently.
+* The six units sit in triode under the quarter devices; with quarters 2.4 um long the group
+* gives the sixteen quarters about 4 LSB (3.69 to 3.85 LSB of span over the corners).
+xunits split vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
+xq0 tr0 vb_src split vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq1 tr1 vb_src split vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xq2 tr2 vb_src split vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+xq3 tr3 vb_src split vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+xqpark park vb_src split vss sky130_fd_pr__nfet_01v8 w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpark vdda vb_cas park vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Trim switches join the branches below the shared cascode, so each branch is cascoded
-* and the cell's output resistance does not depend on the trim code.
+* trim steering
+* A selected branch joins src below the shared cascode, so each branch is cascoded and the
+* cell's output resistance does not depend on the trim code. Switch widths follow the
+* branch current. An idle branch goes to vdda through its own cascode on vb_cas, 0.42 um x
+* 1.34 um per quarter for the main cascode's 3.1 uA per square, which holds its node within
+* about 50 mV of src. The quarters then split alike whether selected or idle, and a trial
+* step hardly moves the branch nodes, so it does not kick vb_src.
 xts0 src t0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xts1 src t1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts2 src t2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts3 src t3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-
-* trim dump
-* An idle branch is steered to vdda rather than cut. A cut branch left its source device in
-* triode, and its channel charge kicked vb_src by several mV at every trial step of the search,
-* which had not settled by the strobe 80 ns later.
-xtd0 vdda tn0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtd1 vdda tn1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtd2 vdda tn2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtd3 vdda tn3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xts2 src t2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xts3 src t3 tr3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdc0 dump0 vb_cas tr0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc1 dump1 vb_cas tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xdc2 dump2 vb_cas tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xdc3 dump3 vb_cas tr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xtd0 vdda tn0 dump0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtd1 vdda tn1 dump1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtd2 vdda tn2 dump2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtd3 vdda tn3 dump3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtip0 tn0 t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtin0 tn0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtip1 tn1 t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
