@@ -2,11 +2,12 @@
 .subckt comparator cal ref clk out vdda vss
 
 * front end
-* About 7 kohm each, so 125 uA puts both buses near 0.9 V.
-* Wide, long bodies keep the pair's mismatch a small share of the common offset budget. At
-* 2.85 um x 60 um the mismatch samples left offsets near 0.4 LSB, so the area is four times that.
-xrc vdda cal vss sky130_fd_pr__res_high_po_5p73 l=120
-xrr vdda ref vss sky130_fd_pr__res_high_po_5p73 l=120
+* About 7 kohm each, so 125 uA puts both buses near 0.9 V. Each load is two 5.73 um x 240 um
+* bodies in parallel, which holds the pair of loads within 0.5 mV (0.02 LSB) at one sigma.
+xrc vdda cal vss sky130_fd_pr__res_high_po_5p73 l=240
+xrc2 vdda cal vss sky130_fd_pr__res_high_po_5p73 l=240
+xrr vdda ref vss sky130_fd_pr__res_high_po_5p73 l=240
+xrr2 vdda ref vss sky130_fd_pr__res_high_po_5p73 l=240
 
 * tail, on while clk is high
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -14,17 +15,19 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 * input pair
 * NMOS, because the kit's pfet_01v8 threshold (about 1.1 V at ss_cold) leaves a PMOS pair
 * with its gates at 0.86 V and its source at 1.71 V nearly off, so it never decides there.
-* 16 um x 0.5 um keeps the pair's offset near 1.8 mV at one sigma (0.07 LSB at 27 mV per LSB).
-xin1 x1 cal tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xin2 x2 ref tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 32 um x 1 um. With 16 um x 0.5 um, twenty mismatch samples gave 0.10 LSB of offset at one
+* sigma against 0.067 LSB (1.8 mV) in the budget. Four times the area brings the pair to
+* about 1 mV at one sigma (0.7 mV for each device).
+xin1 x1 cal tail vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xin2 x2 ref tail vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * regeneration
-* 4 um x 0.3 um, four times the area of a minimum pair, because the latch's own mismatch
-* reaches the input divided only by the small gain of the input stage.
-xcn1 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn2 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp1 o1 o2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp2 o2 o1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 um x 0.6 um, because the latch's own mismatch reaches the input divided only by the
+* small gain of the input stage, and at 4 um x 0.3 um it was about 1.7 mV of the input offset.
+xcn1 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn2 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp1 o1 o2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp2 o2 o1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * precharge to vdda, while clk is low
 xr1 o1 clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
