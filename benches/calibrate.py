@@ -47,7 +47,8 @@ vboost boost_en 0 {{vdd}}
 iref vdd iref 62.5u
 
 * clocks and reset, clk held low while the trims are searched
-vclk clk 0 0
+vclk clk_source 0 0
+rclk clk_source clk 50
 vcalclk cal_clk_source 0 pulse(0 {{vdd}} 0 100p 100p 39.9n 80n)
 rcalclk cal_clk_source cal_clk 50
 vstop stop 0 pwl(0 0 {clock_stop} 0 {clock_stop_edge} 1)
