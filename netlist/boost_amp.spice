@@ -1,49 +1,70 @@
 * boost_amp: PMOS-input folded-cascode amplifier driving one output cascode gate
-* ratio scales every device of the signal path; pair sets the input width at ratio 1.
-.subckt boost_amp inp inn out tail_gate top_gate vb_nc vg_fixed en en_b vdda vss
-+ params: ratio=1 pair=240
+* ratio scales the signal path (1 for a unary loop). Widths are whole fingers of 10 um or less at
+* ratio 1 and drains are shared between finger pairs, so ad is 0.145 W.
+.subckt boost_amp inp inn out tail_gate top_gate topl_gate pc_gate nc_gate vg_fixed en en_b vdda vss
++ params: ratio=1 reg=1
 
 * tail
-* Single device on vb_tail at 10 uA/um, about 0.63 mA at ratio 1. A cascode does not fit
-* between vdda and the pair's source when the inputs sit at V_CN = 0.6 V.
-xtail tail tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w={70*ratio} l=0.5
-+ ad={20.3*ratio} as={20.3*ratio} pd={140*ratio+0.58} ps={140*ratio+0.58}
+* About 0.55 mA at tt from the bias replica, PTAT over R. At 1.1 uA/um V_DSAT is 0.1 V at ss_cold
+* (sizing/tables/pfet_01v8_L0.5_ss_cold.csv), where only about 0.2 V is left above the pair.
+xtail tail tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w={500*ratio} l=0.5
++ ad={72.5*ratio} as={72.5*ratio+2.9} pd={500*ratio+15} ps={500*ratio+36}
 
 * input pair
-* About 1.3 uA/um and gm/ID 14 at pair=240 (sizing/tables/pfet_01v8_L0.15_tt.csv), 4.5 mS
-* per side. Wells tie to the common source to keep V_SG low at V_CN.
-xinp fold_l inp tail tail sky130_fd_pr__pfet_01v8 w={pair*ratio} l=0.15
-+ ad={0.29*pair*ratio} as={0.29*pair*ratio} pd={2*pair*ratio+0.58} ps={2*pair*ratio+0.58}
-xinn fold_r inn tail tail sky130_fd_pr__pfet_01v8 w={pair*ratio} l=0.15
-+ ad={0.29*pair*ratio} as={0.29*pair*ratio} pd={2*pair*ratio+0.58} ps={2*pair*ratio+0.58}
+* 1.1 uA/um keeps the pair in weak inversion at every corner, where gm/I follows 1/T as the tail
+* current follows T. L=0.15 rather than 0.2 saves 0.12 V of V_SG at ss_cold, which the tail needs,
+* and the regulated cascode makes up for its lower output resistance. Bodies on the common source.
+xinp fold_l inp tail tail sky130_fd_pr__pfet_01v8 w={250*ratio} l=0.15
++ ad={36.25*ratio} as={36.25*ratio+2.9} pd={250*ratio+7} ps={250*ratio+28}
+xinn fold_r inn tail tail sky130_fd_pr__pfet_01v8 w={250*ratio} l=0.15
++ ad={36.25*ratio} as={36.25*ratio+2.9} pd={250*ratio+7} ps={250*ratio+28}
 
-* folding sinks, wide-swing mirror
-* Short and dense for a mirror pole far above the crossover, 0.6 mA at 20 uA/um
-* (sizing/tables/nfet_01v8_L0.15_tt.csv).
-xsink_l fold_l mirror vss vss sky130_fd_pr__nfet_01v8 w={30*ratio} l=0.15
-+ ad={8.7*ratio} as={8.7*ratio} pd={60*ratio+0.58} ps={60*ratio+0.58}
-xsink_r fold_r mirror vss vss sky130_fd_pr__nfet_01v8 w={30*ratio} l=0.15
-+ ad={8.7*ratio} as={8.7*ratio} pd={60*ratio+0.58} ps={60*ratio+0.58}
+* folding sinks, mirror from the left branch
+* Short and dense, 16 uA/um, to hold the mirror pole near 5 GHz. Their low output resistance
+* does not matter behind the regulated cascode.
+xsink_l fold_l mirror vss vss sky130_fd_pr__nfet_01v8 w={36*ratio} l=0.18
++ ad={5.22*ratio} as={5.22*ratio+2.6} pd={36*ratio+1.2} ps={36*ratio+20}
+xsink_r fold_r mirror vss vss sky130_fd_pr__nfet_01v8 w={36*ratio} l=0.18
++ ad={5.22*ratio} as={5.22*ratio+2.6} pd={36*ratio+1.2} ps={36*ratio+20}
 
-* cascodes
-* 13 uA/um on vb_nc, a little above the reference density to lift the folding pole. The sinks
-* keep about 0.2 V (sizing/tables/nfet_01v8_L0.5_tt.csv).
-xcas_l mirror vb_nc fold_l vss sky130_fd_pr__nfet_01v8 w={20*ratio} l=0.5
-+ ad={5.8*ratio} as={5.8*ratio} pd={40*ratio+0.58} ps={40*ratio+0.58}
-xcas_r out vb_nc fold_r vss sky130_fd_pr__nfet_01v8 w={20*ratio} l=0.5
-+ ad={5.8*ratio} as={5.8*ratio} pd={40*ratio+0.58} ps={40*ratio+0.58}
+* folding cascodes, lvt at 6 uA/um
+* lvt, because the regulated gate sits one V_GS above the folding node, and two nfet_01v8 V_GS
+* came to 1.6 V at ss_cold.
+xcas_l mirror nc_gate fold_l vss sky130_fd_pr__nfet_01v8_lvt w={50*ratio} l=0.25
++ ad={7.25*ratio} as={7.25*ratio+2.9} pd={50*ratio+1.5} ps={50*ratio+22}
+xcas_r out reg fold_r vss sky130_fd_pr__nfet_01v8_lvt w={50*ratio} l=0.25
++ ad={7.25*ratio} as={7.25*ratio+2.9} pd={50*ratio+1.5} ps={50*ratio+22}
 
-* top sources, 0.27 mA each at ratio 1
-* No cascode here, because at ss_cold the output cascode's gate leaves only about 0.28 V
-* under vdda. The top is one long device instead, 1.35 uA/um at L=1, which doubles its
-* output resistance over L=0.5 at the same V_DSAT (sizing/tables/pfet_01v8_L1_ss_cold.csv).
-xtop_l mirror top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={200*ratio} l=1
-+ ad={58*ratio} as={58*ratio} pd={400*ratio+0.58} ps={400*ratio+0.58}
-xtop_r out top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={200*ratio} l=1
-+ ad={58*ratio} as={58*ratio} pd={400*ratio+0.58} ps={400*ratio+0.58}
+* regulation of the output cascode
+* A local gain stage holds the right folding node at one lvt V_GS above vss (0.5 to 0.7 V) and
+* multiplies the cascode's output resistance by about 30. The plain cascode left the DC loop
+* gain at 47 to 49 dB at ff_hot. 80 uA keeps the local loop fast enough for a 4 GHz folding pole
+* at ff_hot. L=0.18, because the lvt model at L=0.15 and a few um width stalled the transient
+* (time step too small) at ss_hot.
+* reg scales this stage apart from ratio, because a small amplifier's local loop is slower.
+xreg reg fold_r vss vss sky130_fd_pr__nfet_01v8_lvt w={8*reg} l=0.18
++ ad={1.16*reg} as={1.16*reg+1.16} pd={8*reg+0.6} ps={8*reg+8.6}
+xregl reg top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={160*reg} l=0.5
++ ad={23.2*reg} as={23.2*reg+2.9} pd={160*reg+5} ps={160*reg+26}
+
+* output branch, cascoded top at 0.3 mA
+* The two devices share about 0.33 V under vdda at ss_hot with the gate at full scale, near
+* 0.5 and 1 uA/um where V_DSAT is about 0.1 V (sizing/tables/pfet_01v8_L0.5_ss_hot.csv). The
+* bias sets the top's V_SD to 0.16 V and the cascode takes the rest.
+xpc_r out pc_gate ptop vdda sky130_fd_pr__pfet_01v8 w={280*ratio} l=0.2
++ ad={40.6*ratio} as={40.6*ratio+2.9} pd={280*ratio+8} ps={280*ratio+29}
+xtop_r ptop top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={600*ratio} l=0.5
++ ad={87*ratio} as={87*ratio+2.9} pd={600*ratio+18} ps={600*ratio+39}
+
+* left branch source
+* The mirror node sits near 0.8 V, so this source needs no cascode and runs dense on its own
+* gate line. A copy of the output branch here put 0.4 pF on the mirror node.
+xtop_l mirror topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w={30*ratio} l=0.5
++ ad={4.35*ratio} as={4.35*ratio+2.9} pd={30*ratio+0.9} ps={30*ratio+21.5}
 
 * disable, output parked on vg_fixed
 xoff mirror en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffr reg en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfixn out en_b vg_fixed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfixp out en vg_fixed vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends boost_amp
