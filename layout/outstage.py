@@ -6,43 +6,62 @@ from pathlib import Path
 
 import gdstk
 
-# device sizes, as in netlist/outstage.spice and netlist/boost_amp.spice
-SWITCH = dict(w=2, l=0.15)
-UNARY_CASCODE = dict(w=100, l=0.15, finger=5)
-BINARY_CASCODE = dict(w=4.6, l=0.15, finger=2.3)
-UNARY_KEEP_ALIVE = dict(w=75, l=1, finger=7.5)
-BINARY_KEEP_ALIVE = dict(w=12.5, l=1, finger=6.25)
-UNARY_GATE_CAP = dict(w=14.5, l=14.5)
-BINARY_GATE_CAP = dict(w=7, l=7)
-GATE_RESISTOR = dict(l=1.1)
-DECAP = dict(w=20, l=20)
+# device sizes in um, as in netlist/outstage.spice and netlist/boost_amp.spice
+SWITCH = dict(w=4, l=0.15, fingers=2)
+UNARY_CASCODE = dict(w=360, l=0.15, finger=12)
+BINARY_CASCODE = dict(w=30, l=0.15, finger=10)
+UNARY_KEEP_ALIVE = dict(w=100, l=1, finger=10)
+BINARY_KEEP_ALIVE = dict(w=25, l=1, finger=6.25)
+UNARY_GATE_CAP = dict(w=12, l=4, finger=6)
+BINARY_GATE_CAP = dict(w=2.9, l=4, finger=2.9)
+UNARY_GATE_RESISTOR = dict(w=5.73, l=1.3)
+BINARY_GATE_RESISTOR = dict(w=0.69, l=0.5)
 
-# boost_amp at ratio 1 (pair=240); the binary amplifiers use BINARY_RATIO
-AMP = dict(tail=(70, 0.5), pair=(240, 0.15), sink=(30, 0.15), cascode=(20, 0.5), top=(200, 1))
-AMP_FIXED = dict(off=(0.42, 0.15), fix_n=(1, 0.15), fix_p=(2, 0.15))
-AMP_FINGER = dict(tail=10, pair=10, sink=5, cascode=5, top=20)
-UNARY_RATIO = 1
-BINARY_RATIO = 0.15
-AMP_MIN_WIDTH = 18
+# boost_amp: (width, length) at ratio 1, or at reg 1 for the regulation stage
+AMP = dict(tail=(500, 0.5), pair=(250, 0.15), sink=(36, 0.18), cascode=(50, 0.25),
+           top=(600, 0.5), out_cascode=(280, 0.2), top_left=(30, 0.5))
+AMP_REG = dict(reg=(8, 0.18), reg_load=(160, 0.5))
+AMP_FIXED = dict(off=(0.42, 0.15), off_r=(0.42, 0.15), fix_n=(1, 0.15), fix_p=(2, 0.15))
+AMP_FINGER = dict(pair=6.25, sink=9)
+FINGER = 10
+UNARY_AMP = dict(ratio=1, reg=1)
+BINARY_AMP = dict(ratio=0.2, reg=0.3)
+AMP_MIN_WIDTH = 22
 
-# enable, tail gate and top bias
+# enable, tail gate, top source gates and decoupling
 SHARED = dict(enb_p=(0.84, 0.15), enb_n=(0.42, 0.15), en_p=(0.84, 0.15), en_n=(0.42, 0.15),
-              tgn=(1, 0.15), tgp=(1, 0.15), tgoff=(1, 0.15), trs=(3.6, 0.5), trc=(3, 0.5),
-              tren=(2, 0.15), trd=(20, 1), troff=(1, 0.15))
-SHARED_FINGER = 5
+              tgn=(1, 0.15), tgp=(1, 0.15), tgoff=(1, 0.15),
+              trs=(3, 0.5), tren=(2, 0.15), trd=(60, 0.5), troff=(1, 0.15),
+              tls=(3, 0.5), tlen=(2, 0.15), tld=(3, 0.5), tloff=(1, 0.15))
+# name: (gate net, width, length, finger)
+DECAP_P = dict(dcn=("v_cn", 20, 12, 20), dpc=("vb_pc", 10, 6, 10), dtg=("tail_gate", 10, 6, 10),
+               dtop=("top_gate", 10, 6, 10), dtopl=("topl_gate", 4, 4, 4))
+DECAP_N = dict(dnc=("vb_nc", 10, 6, 10))
+SHARED_MIN_WIDTH = 24
+
+# Electromigration: the full-scale paths carry at most 1 mA per um of metal width. A unary
+# node carries 4.875 mA (31 cells of 125 uA and the 1 mA keep-alive), an output 5.25 mA with
+# the binary node's 0.37 mA. NODE_BUS of met2 or met3 gives 0.87 mA/um, the met3 plate over a
+# cascode's source bus (5.25 um, see half) 0.93 mA/um, and OUTPUT_BUS of met4 0.94 mA/um. The
+# unary cascode's 0.5 um columns carry met1 strips of 0.43 um with 0.33 mA each (0.76 mA/um).
+NODE_BUS = 5.6
+OUTPUT_BUS = 5.6
+CASCODE_COLUMN = 0.5
 
 UNARY = 31
-SWITCH_PITCH = SWITCH["w"] + 1.0
-SWITCH_BUS = SWITCH["l"] + 0.85
-SHARED_MIN_WIDTH = 18
-BAND = ["en", "en_b", "vb_nc", "vg_fixed", "v_cn", "tail_gate", "top_gate", "vdda", "vss"]
+SWITCH_PITCH = SWITCH["w"] / SWITCH["fingers"] + 1.0
+# amplifier trunks that reach a band line of another name
+AMP_PORTS = dict(inp="v_cn", nc_gate="vb_nc", pc_gate="vb_pc", en_b_r="en_b", en_b_f="en_b",
+                 top_gate_b="top_gate", top_gate_r="top_gate")
+BAND = ["en", "en_b", "vb_nc", "vb_pc", "vg_fixed", "v_cn", "tail_gate", "top_gate", "topl_gate",
+        "vdda", "vss"]
 
 # GDS layers
 LAYER = dict(dnwell=(64, 18), nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20),
              polyres=(66, 13), licon=(66, 44), li=(67, 20), mcon=(67, 44), met1=(68, 20),
              via1=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20), via3=(70, 44),
-             met4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20),
-             rpm=(86, 20), lvtn=(125, 44))
+             met4=(71, 20), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20), rpm=(86, 20),
+             lvtn=(125, 44))
 TEXT = {1: (68, 5), 2: (69, 5), 3: (70, 5), 4: (71, 5)}
 PIN = {1: (68, 16), 2: (69, 16), 3: (70, 16), 4: (71, 16)}
 METAL = {0: "li", 1: "met1", 2: "met2", 3: "met3", 4: "met4"}
@@ -56,16 +75,16 @@ SD = 0.33          # source/drain column between gates
 STRAP_GAP = 0.16   # diffusion to gate strap poly
 STRAP = 0.33       # gate strap poly height
 TRUNK = 0.4        # vertical met3 connection width
-BUS = 0.32         # minimum met2 bus height
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
-def fingers(width, finger_max, even=False):
+def fingers(width, finger_max, multiple=1):
+    """Fewest fingers of at most finger_max, a multiple of multiple, that split width on the grid."""
     count = max(1, math.ceil(width / finger_max - 1e-9))
-    if even and count % 2:
+    while count % multiple or abs(snap(width / count) * count - width) > 1e-6:
         count += 1
     return count, snap(width / count)
 
@@ -80,6 +99,9 @@ class Box:
 
     def moved(self, dx, dy):
         return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def mirrored(self):
+        return Box(self.x0, -self.y1, self.x1, -self.y0)
 
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0),
@@ -144,6 +166,12 @@ class Drawing:
             inset_y = inset if area.h >= size + 2 * inset else (area.h - size) / 2
             self.cuts(name, area, size, space, inset_x, inset_y)
 
+    def wire(self, layer, width, points):
+        """Manhattan wire of the given width through points."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
     def label(self, level, text, x, y):
         layer, texttype = TEXT[level]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
@@ -161,7 +189,7 @@ class Mos:
     first gate net is strapped below the diffusion, a second one above it.
     """
 
-    def __init__(self, draw, x, y, kind, lengths, finger, cols, gates, top_room=0.0):
+    def __init__(self, draw, x, y, kind, lengths, finger, cols, gates, top_room=0.0, column=SD):
         if isinstance(lengths, (int, float)):
             lengths = [lengths] * len(gates)
         self.gate_nets = list(dict.fromkeys(gates))
@@ -173,8 +201,8 @@ class Mos:
         # columns and fingers
         col_x = [x]
         for length in lengths:
-            col_x.append(col_x[-1] + SD + length)
-        x1 = col_x[-1] + SD
+            col_x.append(col_x[-1] + column + length)
+        x1 = col_x[-1] + column
         y1 = y + finger
         self.diff = draw.box("diff", x, y, x1, y1)
         implant = "psdm" if kind == "p" else "nsdm"
@@ -186,7 +214,7 @@ class Mos:
         strap_low = y - gap - STRAP
         strap_high = y1 + gap + STRAP
         for i, (length, net) in enumerate(zip(lengths, gates)):
-            px = col_x[i] + SD
+            px = col_x[i] + column
             low = strap_low if net == bottom else y - 0.13
             high = strap_high if net == top else y1 + 0.13
             draw.box("poly", px, low, px + length, high)
@@ -195,8 +223,8 @@ class Mos:
         for net, side in ((bottom, -1), (top, 1)):
             if net is None:
                 continue
-            span_x0 = min(col_x[i] + SD for i, g in enumerate(gates) if g == net)
-            span_x1 = max(col_x[i] + SD + lengths[i] for i, g in enumerate(gates) if g == net)
+            span_x0 = min(col_x[i] + column for i, g in enumerate(gates) if g == net)
+            span_x1 = max(col_x[i] + column + lengths[i] for i, g in enumerate(gates) if g == net)
             # a short strap reaches past its finger, so that a trunk can find a free track on it
             if span_x1 - span_x0 < 1.4:
                 middle = (span_x0 + span_x1) / 2
@@ -216,8 +244,9 @@ class Mos:
         # source and drain strips
         strip_low = y - 0.02
         strip_high = y1 + (0.02 if top else max(0.02, top_room))
+        half = column / 2 - 0.035
         for cx0, net in zip(col_x, cols):
-            cx = cx0 + SD / 2
+            cx = cx0 + column / 2
             inside = Box(cx - 0.085, y + 0.06, cx + 0.085, y1 - 0.06)
             draw.cuts("licon", inside, 0.17, 0.17, 0.0, 0.0)
             count = max(1, int((inside.h + 0.17) / 0.34 + 1e-6))
@@ -225,7 +254,7 @@ class Mos:
             li = draw.box("li", cx - 0.085, max(y - 0.02, inside.cy - span / 2 - 0.085),
                           cx + 0.085, min(y1 + 0.02, inside.cy + span / 2 + 0.085))
             draw.cuts("mcon", li, 0.17, 0.19, 0.0, min(0.06, (li.h - 0.17) / 2))
-            self.strips.append((net, draw.box("met1", cx - 0.13, strip_low, cx + 0.13, strip_high)))
+            self.strips.append((net, draw.box("met1", cx - half, strip_low, cx + half, strip_high)))
 
         self.box = Box(x, strap_low, x1, strap_high if top else strip_high)
 
@@ -291,6 +320,17 @@ def ring(draw, inner, kind, well=True):
     return metal, outer
 
 
+def tap_strip(draw, strip, kind):
+    """A tap strip with met1 on it, for joining a ring's sides."""
+    draw.box("tap", strip)
+    draw.box("psdm" if kind == "p" else "nsdm", strip.grow(0.125))
+    contacts = Box(strip.x0 + 0.12, strip.cy - 0.085, strip.x1 - 0.12, strip.cy + 0.085)
+    draw.cuts("licon", contacts, 0.17, 0.17, 0, 0)
+    draw.box("li", strip)
+    draw.cuts("mcon", contacts, 0.17, 0.19, 0, 0)
+    draw.box("met1", strip)
+
+
 def tie_ring(draw, row, net, sides):
     """Lengthen the row's bus of net over both sides of its ring and join them."""
     bar = row.extend(net, sides["left"].x0, sides["right"].x1)
@@ -298,24 +338,41 @@ def tie_ring(draw, row, net, sides):
         draw.stack(1, 2, Box(sides[side].x0, bar.y0, sides[side].x1, bar.y1), pad=False)
 
 
-class Row:
-    """Devices side by side on one baseline, joined by met2 buses along the row."""
+def drop(draw, ring_sides, side="bottom", at=1.0):
+    """A met3 line from a ring side down to the axis, where the top cell meets it with a rail."""
+    bar = ring_sides[side]
+    x = bar.x0 + at if at >= 0 else bar.x1 + at
+    draw.stack(1, 3, Box(x - 0.2, bar.y0, x + 0.2, bar.y1))
+    draw.box("met3", x - 0.2, 0, x + 0.2, bar.y1)
+    return x
 
-    def __init__(self, draw, x, y, kind, parts, bus_nets, gap=1.0, bus=0.4, bus_space=0.25, min_width=0.0):
+
+class Row:
+    """Devices side by side on one baseline, joined by met2 buses along the row.
+
+    buses lists the nets from the bottom up, each a name or (name, height). A part is
+    (name, lengths, finger, cols, gates) with an optional kind of its own.
+    """
+
+    def __init__(self, draw, x, y, kind, parts, buses, gap=1.0, bus=0.4, bus_space=0.25, min_width=0.0,
+                 column=SD, bus_start=0.05):
         self.draw = draw
-        need = len(bus_nets) * (bus + bus_space) - bus_space + 0.1
+        buses = [(b, bus) if isinstance(b, str) else b for b in buses]
+        need = sum(h for _, h in buses) + bus_space * (len(buses) - 1) + 2 * bus_start
         self.devices = {}
-        widths = [(sum(lengths) if isinstance(lengths, list) else lengths * len(gates))
-                  + (len(gates) + 1) * SD for name, lengths, finger, cols, gates in parts]
+        widths = [(sum(p[1]) if isinstance(p[1], list) else p[1] * len(p[4])) + (len(p[4]) + 1) * column
+                  for p in parts]
         # spread the devices over min_width, to leave tracks for the trunks above them
         if len(parts) > 1 and sum(widths) + gap * (len(parts) - 1) < min_width - 1.4:
             gap = snap((min_width - 1.4 - sum(widths)) / (len(parts) - 1))
         cursor = x
-        for name, lengths, finger, cols, gates in parts:
+        for part in parts:
+            name, lengths, finger, cols, gates = part[:5]
             room = max(0.02, need - finger)
-            device = Mos(draw, cursor, y, kind, lengths, finger, cols, gates, top_room=room)
+            device = Mos(draw, cursor, y, part[5] if len(part) > 5 else kind, lengths, finger, cols, gates,
+                         top_room=room, column=column)
             if len(device.gate_nets) > 1 and finger < need:
-                raise ValueError(f"{name}: {finger} um fingers leave no room for {len(bus_nets)} buses")
+                raise ValueError(f"{name}: {finger} um fingers leave no room for {len(buses)} buses")
             self.devices[name] = device
             cursor = device.diff.x1 + gap
         self.box = self.devices[parts[0][0]].box
@@ -324,15 +381,15 @@ class Row:
         if self.box.w < min_width:
             self.box = Box(self.box.x0, self.box.y0, self.box.x0 + min_width, self.box.y1)
         self.buses = {}
-        for level, net in enumerate(bus_nets):
+        y0 = y + bus_start
+        for net, height in buses:
             strips = [s for d in self.devices.values() for s in d.terminals(net)]
-            if not strips:
-                continue
-            y0 = y + 0.05 + level * (bus + bus_space)
-            bar = Box(min(s.x0 for s in strips) - 0.1, y0, max(s.x1 for s in strips) + 0.1, y0 + bus)
-            self.buses[net] = draw.box("met2", bar)
-            for strip in strips:
-                draw.cuts("via1", Box(strip.x0, bar.y0, strip.x1, bar.y1), 0.15, 0.17, 0.055, 0.085)
+            if strips:
+                bar = Box(min(s.x0 for s in strips) - 0.1, y0, max(s.x1 for s in strips) + 0.1, y0 + height)
+                self.buses[net] = draw.box("met2", bar)
+                for strip in strips:
+                    draw.cuts("via1", Box(strip.x0, bar.y0, strip.x1, bar.y1), 0.15, 0.17, 0.055, 0.085)
+            y0 += height + bus_space
 
     def extend(self, net, x0, x1):
         bar = self.buses[net]
@@ -351,57 +408,72 @@ class Trunks:
     def __init__(self, draw, pitch=0.7):
         self.draw, self.pitch, self.placed = draw, pitch, []
 
-    def free(self, x, y0, y1):
-        return all(abs(x - px) >= self.pitch - 1e-6 or y1 < py0 - 0.4 or y0 > py1 + 0.4
-                   for px, py0, py1 in self.placed)
+    def free(self, x, y0, y1, width=TRUNK):
+        return all(abs(x - px) >= self.pitch + (width + pw) / 2 - TRUNK - 1e-6 or y1 < py0 - 0.4 or y0 > py1 + 0.4
+                   for px, py0, py1, pw in self.placed)
 
-    def add(self, y0, y1, drops, x_range=None, x=None, name=""):
+    def block(self, x0, y0, x1, y1):
+        """Keep trunks off a met3 shape drawn elsewhere."""
+        self.placed.append(((x0 + x1) / 2, y0, y1, x1 - x0))
+
+    def add(self, y0, y1, drops, x_range=None, x=None, name="", width=TRUNK):
         """drops is a list of (level, box), or (row, net) for a bus that may be lengthened."""
         fixed = [box for level, box in drops if isinstance(level, int)]
         if x is None:
             low, high = x_range or (-1e9, 1e9)
             if fixed:
-                low = max(low, max(box.x0 for box in fixed) + TRUNK / 2 + 0.1)
-                high = min(high, min(box.x1 for box in fixed) - TRUNK / 2 - 0.1)
+                low = max(low, max(box.x0 for box in fixed) + width / 2 + 0.1)
+                high = min(high, min(box.x1 for box in fixed) - width / 2 - 0.1)
             buses = [level.buses[net] for level, net in drops if not isinstance(level, int)]
             middle = (low + high) / 2
             if buses and not fixed:
                 middle = (max(bar.x0 for bar in buses) + min(bar.x1 for bar in buses)) / 2
             candidates = [snap(low + i * 0.1) for i in range(int((high - low) / 0.1 + 1e-6) + 1)]
             candidates.sort(key=lambda c: abs(c - middle))
-            x = next((c for c in candidates if self.free(c, y0, y1)), None)
+            x = next((c for c in candidates if self.free(c, y0, y1, width)), None)
             if x is None:
                 raise ValueError(f"no track for {name} between {low:.2f} and {high:.2f}")
-        self.placed.append((x, y0, y1))
         draw = self.draw
-        draw.box("met3", x - TRUNK / 2, y0, x + TRUNK / 2, y1)
+        draw.box("met3", x - width / 2, y0, x + width / 2, y1)
         for level, box in drops:
             if not isinstance(level, int):
-                level, box = 2, level.extend(box, x - TRUNK / 2 - 0.1, x + TRUNK / 2 + 0.1)
-            area = Box(x - TRUNK / 2, box.y0, x + TRUNK / 2, box.y1)
+                level, box = 2, level.extend(box, x - width / 2 - 0.1, x + width / 2 + 0.1)
+            area = Box(x - width / 2, box.y0, x + width / 2, box.y1)
             if level == 1:
                 draw.stack(1, 3, area, pad=False)
-                draw.box("met3", area.grow(0, max(0, (0.6 - area.h) / 2)))
+                pad = draw.box("met3", area.grow(0, max(0, (0.6 - area.h) / 2)))
+                y0, y1 = min(y0, pad.y0), max(y1, pad.y1)
             elif level == 2:
                 draw.cuts("via2", area, 0.2, 0.2, 0.1, min(0.085, (area.h - 0.2) / 2))
             elif level == 4:
                 draw.cuts("via3", area, 0.2, 0.2, 0.1, 0.1)
+        self.placed.append((x, y0, y1, width))
         return x
 
 
-def amplifier(name, ratio):
-    """boost_amp in three rows: input pair, NMOS folding branch, PMOS tail and top sources.
+def amplifier(name, ratio, reg, inn_x):
+    """boost_amp in five rows: input pair, NMOS folding branch and three rows of PMOS sources.
 
     The cell's origin is the bottom left corner. The input pair faces the node row below, so
-    the inn strap comes out at the bottom, and every other input leaves upwards on a trunk.
+    the inn strap comes out at the bottom near inn_x, and every other input leaves upwards.
     """
     draw = Drawing(name)
     trunks = Trunks(draw)
     size = {key: (snap(w * ratio), l) for key, (w, l) in AMP.items()}
+    size.update({key: (snap(w * reg), l) for key, (w, l) in AMP_REG.items()})
     margin, well_gap = 0.5, 0.45
 
+    def device(key, source, drain, gate, finger_max=FINGER, kind=None):
+        count, finger = fingers(size[key][0], finger_max)
+        part = (key, size[key][1], finger, *alternate(count, source, drain, gate))
+        return part + (kind,) if kind else part
+
+    def fixed(key, cols, gate):
+        width, length = AMP_FIXED[key]
+        return (key, length, width, cols, [gate])
+
     # input pair, interdigitated, in a well of its own on the tail
-    count, finger = fingers(size["pair"][0], AMP_FINGER["pair"], even=True)
+    count, finger = fingers(size["pair"][0], AMP_FINGER["pair"], multiple=4)
     cols, gates = interdigitate(count, count, "tail", "fold_r", "fold_l", "inn", "inp")
     pair_y = margin + 0.41 + 0.18 + 0.34 + STRAP + margin
     pair = Row(draw, margin + 0.41 + 0.18 + 0.3, pair_y, "p",
@@ -409,36 +481,49 @@ def amplifier(name, ratio):
                min_width=AMP_MIN_WIDTH)
     pair_ring, pair_outer = ring(draw, pair.box.grow(margin), "n")
 
-    # folding sinks and cascodes
-    sink_count, sink_finger = fingers(size["sink"][0], AMP_FINGER["sink"], even=True)
-    cas_count, cas_finger = fingers(size["cascode"][0], AMP_FINGER["cascode"])
-    sink_cols, sink_gates = interdigitate(sink_count, sink_count, "vss", "fold_l", "fold_r",
-                                          "mirror", "mirror")
+    # folding branch and regulation, lvt cascodes on the substrate
+    sink_count, sink_finger = fingers(size["sink"][0], AMP_FINGER["sink"], multiple=4)
+    sink_cols, sink_gates = interdigitate(sink_count, sink_count, "vss", "fold_l", "fold_r", "mirror", "mirror")
     n_y = pair_outer.y1 + 0.18 + well_gap + 0.41 + margin + STRAP_GAP + STRAP
     n_x = pair.box.x0
+    width = max(pair.box.w, AMP_MIN_WIDTH)
     folding = Row(draw, n_x, n_y, "n", [
-        ("off", AMP_FIXED["off"][1], AMP_FIXED["off"][0], ["mirror", "vss"], ["en_b"]),
-        ("cas_l", size["cascode"][1], cas_finger, *alternate(cas_count, "fold_l", "mirror", "vb_nc")),
+        fixed("off", ["mirror", "vss"], "en_b"),
+        device("cascode", "fold_l", "mirror", "nc_gate", kind="nlvt") + (),
         ("sink", size["sink"][1], sink_finger, sink_cols, sink_gates),
-        ("cas_r", size["cascode"][1], cas_finger, *alternate(cas_count, "fold_r", "out", "vb_nc")),
-        ("fix_n", AMP_FIXED["fix_n"][1], AMP_FIXED["fix_n"][0], ["out", "vg_fixed"], ["en_b"]),
-    ], ["mirror", "fold_l", "vss", "fold_r", "out", "vg_fixed"], min_width=max(pair.box.w, AMP_MIN_WIDTH))
+        ("cas_r",) + device("cascode", "fold_r", "out", "reg", kind="nlvt")[1:],
+        device("reg", "vss", "reg", "fold_r", kind="nlvt"),
+        fixed("off_r", ["reg", "vss"], "en_b"),
+        fixed("fix_n", ["out", "vg_fixed"], "en_b"),
+    ], ["mirror", "fold_l", "vss", "fold_r", "out", "reg", "vg_fixed"], min_width=width)
     n_ring, n_outer = ring(draw, folding.box.grow(margin), "p")
 
-    # tail and top sources
-    tail_count, tail_finger = fingers(size["tail"][0], AMP_FINGER["tail"])
-    top_count, top_finger = fingers(size["top"][0], AMP_FINGER["top"], even=True)
-    top_cols, top_gates = interdigitate(top_count, top_count, "vdda", "mirror", "out", "top_gate", "top_gate")
+    # sources in one well on vdda; the top source is split over two rows
+    top_count, top_finger = fingers(size["top"][0] / 2, FINGER)
+    top_half = ("top", size["top"][1], top_finger, *alternate(top_count, "vdda", "ptop", "top_gate"))
     p_y = n_outer.y1 + well_gap + 0.18 + 0.41 + margin + STRAP_GAP + STRAP
-    sources = Row(draw, n_x, p_y, "p", [
-        ("tail", size["tail"][1], tail_finger, *alternate(tail_count, "vdda", "tail", "tail_gate")),
-        ("fix_p", AMP_FIXED["fix_p"][1], AMP_FIXED["fix_p"][0], ["out", "vg_fixed"], ["en"]),
-        ("top", size["top"][1], top_finger, top_cols, top_gates),
-    ], ["tail", "vdda", "mirror", "out", "vg_fixed"], min_width=max(folding.box.w, AMP_MIN_WIDTH))
-    p_ring, p_outer = ring(draw, sources.box.grow(margin), "n")
+    tail_row = Row(draw, n_x, p_y, "p", [
+        device("tail", "vdda", "tail", "tail_gate"),
+        fixed("fix_p", ["out", "vg_fixed"], "en"),
+        device("top_left", "vdda", "mirror", "topl_gate"),
+    ], ["tail", "vdda", "mirror", "out", "vg_fixed"], min_width=width)
+    width = max(width, tail_row.box.w)
+    cascode_row = Row(draw, n_x, tail_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
+        top_half, device("out_cascode", "ptop", "out", "pc_gate"),
+    ], ["vdda", "ptop", "out"], min_width=width)
+    load_row = Row(draw, n_x, cascode_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
+        ("top_b",) + top_half[1:], device("reg_load", "vdda", "reg", "top_gate"),
+    ], ["vdda", "ptop", "reg"], min_width=width)
+    sources = tail_row.box.union(cascode_row.box).union(load_row.box)
+    p_ring, p_outer = ring(draw, sources.grow(margin), "n")
+    # Taps between the rows keep every p-diffusion within 15 um of one.
+    for low_row, high_row in ((tail_row, cascode_row), (cascode_row, load_row)):
+        y = (low_row.box.y1 + high_row.box.y0) / 2
+        tap_strip(draw, Box(p_ring["left"].x1, y - 0.205, p_ring["right"].x0, y + 0.205), "n")
 
     # rings onto their buses
-    for row, net, sides in ((pair, "tail", pair_ring), (folding, "vss", n_ring), (sources, "vdda", p_ring)):
+    for row, net, sides in ((pair, "tail", pair_ring), (folding, "vss", n_ring), (tail_row, "vdda", p_ring),
+                            (cascode_row, "vdda", p_ring), (load_row, "vdda", p_ring)):
         tie_ring(draw, row, net, sides)
 
     # connections between rows
@@ -449,47 +534,54 @@ def amplifier(name, ratio):
 
     # Every gate trunk runs up to the band, so no two may share a track. Taking the straps in
     # order of their right ends and each trunk as far left as it can go finds tracks whenever
-    # any assignment exists.
-    gates = [("inp", pair.strap("pair", "inp")), ("vb_nc", folding.strap("cas_l")),
-             ("vb_nc_r", folding.strap("cas_r")), ("en_b", folding.strap("off")),
-             ("en_b_r", folding.strap("fix_n")), ("top_gate", sources.strap("top")),
-             ("tail_gate", sources.strap("tail")), ("en", sources.strap("fix_p")),
-             ("mirror", folding.strap("sink"))]
+    # any assignment exists. The last three only reach a bus of their own cell.
+    gates = [("inp", pair.strap("pair", "inp")), ("nc_gate", folding.strap("cascode")),
+             ("en_b", folding.strap("off")), ("en_b_r", folding.strap("off_r")),
+             ("en_b_f", folding.strap("fix_n")), ("tail_gate", tail_row.strap("tail")),
+             ("en", tail_row.strap("fix_p")), ("topl_gate", tail_row.strap("top_left")),
+             ("top_gate", cascode_row.strap("top")), ("pc_gate", cascode_row.strap("out_cascode")),
+             ("top_gate_b", load_row.strap("top_b")), ("top_gate_r", load_row.strap("reg_load")),
+             ("mirror", folding.strap("sink")), ("reg", folding.strap("cas_r")),
+             ("fold_r", folding.strap("reg"))]
+    inner = dict(mirror=[(folding, "mirror"), (tail_row, "mirror")], reg=[(folding, "reg"), (load_row, "reg")],
+                 fold_r=[(folding, "fold_r")])
     edge = TRUNK / 2 + 0.1
     last = -1e9
     for key, strap in sorted(gates, key=lambda g: g[1].x1):
         x = snap(max(strap.x0 + edge, last + trunks.pitch))
         if x > strap.x1 - edge:
             raise ValueError(f"no track for the {key} gate trunk")
-        if key == "mirror":
-            t(strap.y0, sources.buses["mirror"].y1, [(1, strap), (folding, "mirror"), (sources, "mirror")], x=x)
+        if key in inner:
+            end = max(bus.y1 for bus in (row.buses[net] for row, net in inner[key]))
+            t(strap.y0, end, [(1, strap)] + inner[key], x=x, name=key)
         else:
             ports[key] = t(strap.y0, top, [(1, strap)], x=x, name=key)
         last = x
-    ports["inn"] = t(low, pair.strap("pair", "inn").y1, [(1, pair.strap("pair", "inn"))], name="inn")
+    inn = pair.strap("pair", "inn")
+    ports["inn"] = t(low, inn.y1, [(1, inn)], x_range=(inn_x - 2, inn_x + 2), name="inn")
     span = (pair_outer.x0 + 0.6, max(pair_outer.x1, n_outer.x1, p_outer.x1) - 0.6)
-    t(pair.buses["fold_l"].y0, folding.buses["fold_l"].y1,
-      [(pair, "fold_l"), (folding, "fold_l")], span, name="fold_l")
-    t(pair.buses["fold_r"].y0, folding.buses["fold_r"].y1,
-      [(pair, "fold_r"), (folding, "fold_r")], span, name="fold_r")
-    t(pair.buses["tail"].y0, sources.buses["tail"].y1,
-      [(pair, "tail"), (sources, "tail")], span, name="tail")
-    ports["out"] = t(folding.buses["out"].y0, top,
-                     [(folding, "out"), (sources, "out")], span, name="out")
-    ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top,
-                          [(folding, "vg_fixed"), (sources, "vg_fixed")], span, name="vg_fixed")
-    ports["vdda"] = t(sources.buses["vdda"].y0, top, [(sources, "vdda")], span, name="vdda")
-    ports["vss"] = t(folding.buses["vss"].y0, top, [(folding, "vss")], span, name="vss")
+    for net, rows in (("fold_l", (pair, folding)), ("fold_r", (pair, folding)), ("tail", (pair, tail_row)),
+                      ("ptop", (cascode_row, load_row))):
+        t(rows[0].buses[net].y0, rows[-1].buses[net].y1, [(row, net) for row in rows], span, name=net)
+    ports["out"] = t(folding.buses["out"].y0, top, [(folding, "out"), (tail_row, "out"), (cascode_row, "out")],
+                     span, name="out")
+    ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top, [(folding, "vg_fixed"), (tail_row, "vg_fixed")],
+                          span, name="vg_fixed")
+    # about 1 mA at ratio 1, so the supplies leave on three trunks
+    for i in range(3 if ratio >= 1 else 1):
+        ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(tail_row, "vdda"), (cascode_row, "vdda"),
+                              (load_row, "vdda")], span, name="vdda")
+        ports[f"vss{i}"] = t(folding.buses["vss"].y0, top, [(folding, "vss")], span, name="vss")
     box = Box(0, low, max(p_outer.x1, n_outer.x1, pair_outer.x1) + 0.18 + 0.3, top)
     return draw, box, ports, dict(tail=pair.buses["tail"])
 
 
-def pocket(draw, x, y, size, node):
+def pocket(draw, x, y, size, node, buses):
     """An lvt cascode in its own p-well, with a p-tap ring on the node; returns the well hole."""
     count, finger = fingers(size["w"], size["finger"])
     cols, gates = alternate(count, node, "out", "gate")
-    row = Row(draw, x, y, "nlvt", [("cascode", size["l"], finger, cols, gates)], [node, "out"],
-              bus=max(BUS, min(2.0, (finger - 0.45) / 2)), bus_space=0.3)
+    row = Row(draw, x, y, "nlvt", [("cascode", size["l"], finger, cols, gates)], buses, bus_space=0.5,
+              column=CASCODE_COLUMN, bus_start=0.15)
     sides, outer = ring(draw, row.box.grow(0.5), "p")
     tie_ring(draw, row, node, sides)
     return row, outer.grow(0.3)
@@ -511,38 +603,45 @@ def deep_well(draw, holes):
     return dnwell, outer, sides
 
 
-def mim(draw, x, y, size, plate_down=0.0):
-    """MIM capacitor with its capm corner at (x, y); the met3 bottom plate may reach down."""
-    cap = draw.box("capm", x, y, x + size["w"], y + size["l"])
-    bottom = draw.box("met3", cap.x0 - 0.2, cap.y0 - 0.2 - plate_down, cap.x1 + 0.2, cap.y1 + 0.2)
-    draw.cuts("via3", cap.grow(-0.2), 0.2, 0.2, 0.0, 0.0)
-    top = draw.box("met4", cap.grow(-0.1))
-    return cap, bottom, top
-
-
-def resistor(draw, x, y, length):
-    """res_high_po_5p73 along y with its lower left poly corner at (x, y); returns both terminals."""
-    width, head = 5.73, 2.08
+def resistor(draw, x, y, size):
+    """res_high_po along y with its lower left poly corner at (x, y); returns both terminals."""
+    width, length, head = size["w"], size["l"], 2.08
     poly = draw.box("poly", x, y, x + width, y + 2 * head + length)
     draw.box("polyres", x, y + head, x + width, y + head + length)
-    draw.box("rpm", poly.grow(0.2))
+    draw.box("rpm", poly.grow(max(0.2, (1.27 - width) / 2), 0.2))
     draw.box("psdm", poly.grow(0.5))
     draw.box("npc", poly.grow(0.095))
+    slots = int((width - 0.69) / 0.71 + 1e-6) + 1
+    start = x + (width - (slots - 1) * 0.71 - 0.19) / 2
     terminals = []
     for slot_y in (y + head - 2.0, y + head + length):
-        for i in range(8):
-            sx = x + 0.285 + i * 0.71
+        for i in range(slots):
+            sx = start + i * 0.71
             draw.box("licon", sx, slot_y, sx + 0.19, slot_y + 2.0)
         li = draw.box("li", x, slot_y - 0.08, x + width, slot_y + 2.08)
         draw.cuts("mcon", li, 0.17, 0.19, 0.06, 0.06)
         terminals.append(draw.box("met1", li.x0 + 0.02, li.y0 + 0.055, li.x1 - 0.02, li.y1 - 0.06))
-    return poly, terminals
+    sides, outer = ring(draw, poly.grow(0.5), "p")
+    return terminals, sides, outer
+
+
+def mos_cap(draw, x, y, kind, gate, supply, width, length, finger):
+    """MOS capacitor: gate on its net, source, drain and body on the supply, in a tap ring."""
+    count = round(width / finger)
+    row = Row(draw, x, y, kind, [("cap", length, finger, [supply] * (count + 1), [gate] * count)],
+              [(supply, min(1.0, finger - 0.1))])
+    sides, outer = ring(draw, row.box.grow(0.5), "p" if kind == "n" else "n")
+    tie_ring(draw, row, supply, sides)
+    return row, sides, outer
 
 
 # floorplan of one half; the n half is its mirror image about y = 0
 
 ROW_X0 = 1.0
 NODE_GAP = 1.0
+CASCODE_Y = 6.1     # The deep n-wells of the two halves must stay 6.3 um apart across the axis.
+KEEP_ALIVE_Y = 2.5     # its ring clears the rails on the axis
+TAP_Y = 6.3         # tap strip above the switch row's node bus
 
 
 def pair_x(k):
@@ -550,9 +649,19 @@ def pair_x(k):
     return ROW_X0 + (k + 1) * SWITCH_PITCH
 
 
+def switch_rows():
+    """Heights of the gate and contact rows of one switch above the shared source row on the axis."""
+    length = SWITCH["l"]
+    gate_low = 0.165
+    drain = gate_low + length + 0.08
+    gate_high = drain + 0.25
+    outer = gate_high + length + 0.08
+    return gate_low, drain, gate_high, outer
+
+
 def contact_row(draw, x, y, metal_low, metal_high):
-    """Licons, li and mcons along the width of a switch at height y, with met1 over them."""
-    width = SWITCH["w"]
+    """Licons, li and mcons along the width of a switch finger at height y, with met1 over them."""
+    width = SWITCH["w"] / SWITCH["fingers"]
     count = int((width - 0.12 + 0.17) / 0.34 + 1e-6)
     start = x + (width - count * 0.34 + 0.17) / 2
     for i in range(count):
@@ -565,27 +674,41 @@ def contact_row(draw, x, y, metal_low, metal_high):
     return draw.box("met1", start - 0.06, metal_low, start + count * 0.36 - 0.19 + 0.06, metal_high)
 
 
-def switch_half(draw, x, dummy):
-    """The upper switch of one pair: drain row, gate and its contact pad. The source row on
-    the axis is drawn by the top cell, since both halves share it."""
-    width, length = SWITCH["w"], SWITCH["l"]
-    drain = 0.165 + length + 0.08
-    draw.box("diff", x, 0, x + width, drain + 0.23)
-    draw.box("nsdm", x - 0.125, 0, x + width + 0.125, drain + 0.355)
-    draw.box("poly", x - 0.13, 0.165, x + width + 0.53, 0.165 + length)
-    pad = x + width + 0.2
-    draw.box("poly", pad, 0.165, pad + 0.33, 0.495)
-    draw.box("licon", pad + 0.08, 0.245, pad + 0.25, 0.415)
-    draw.box("npc", pad - 0.02, 0.145, pad + 0.35, 0.515)
-    draw.box("li", pad, 0.245, pad + 0.33, 0.415)
-    draw.box("mcon", pad + 0.08, 0.245, pad + 0.25, 0.415)
-    draw.box("met1", pad, 0.18, pad + 0.33, 0.48)
-    draw.box("via1", pad + 0.09, 0.255, pad + 0.24, 0.405)
+def switch_half(draw, x, dummy, strip):
+    """The upper switch of one pair: two fingers on a shared drain, the drain's way up to the node
+    bus and the gate's to its line. The source row on the axis is drawn by the top cell."""
+    width, length = SWITCH["w"] / SWITCH["fingers"], SWITCH["l"]
+    gate_low, drain, gate_high, outer = switch_rows()
+    draw.box("diff", x, 0, x + width, outer + 0.23)
+    draw.box("nsdm", x - 0.125, 0, x + width + 0.125, outer + 0.355)
+    for y in (gate_low, gate_high):
+        draw.box("poly", x - 0.13, y, x + width + 0.53, y + length)
+    bar = x + width + 0.2
+    draw.box("poly", bar, gate_low, bar + 0.33, gate_high + length)
+    draw.box("licon", bar + 0.08, drain, bar + 0.25, drain + 0.17)
+    draw.box("npc", bar - 0.02, drain - 0.1, bar + 0.35, drain + 0.27)
+    draw.box("li", bar, drain, bar + 0.33, drain + 0.17)
+    draw.box("mcon", bar + 0.08, drain, bar + 0.25, drain + 0.17)
+    draw.box("met1", bar, drain - 0.065, bar + 0.33, drain + 0.235)
+    draw.box("via1", bar + 0.09, drain + 0.01, bar + 0.24, drain + 0.16)
+    line = x + width + 0.205
+    draw.box("met2", line, drain - 0.065, line + 0.32, strip.y1)
+
+    # drain to the node bus on met3, source to its line in the middle
+    contact_row(draw, x, drain, drain - 0.06, drain + 0.23)
+    pad = Box(x + 0.145, drain - 0.1, x + 0.425, drain + 0.27)
+    draw.box("met2", pad if not dummy else Box(pad.x0, pad.y0, pad.x1, strip.y1))
+    draw.box("via1", x + 0.22, drain + 0.01, x + 0.37, drain + 0.16)
+    if not dummy:
+        draw.box("via2", pad.x0 + 0.04, pad.cy - 0.1, pad.x0 + 0.24, pad.cy + 0.1)
+    contact_row(draw, x, outer, outer - 0.06, outer + 0.23)
+    middle = x + width / 2
+    draw.box("via1", middle - 0.075, outer + 0.01, middle + 0.075, outer + 0.16)
+
+    # dummies tie their drain and gate to the tap strip
     if dummy:
-        contact_row(draw, x, drain, drain - 0.065, drain + 0.235)
-        draw.box("via1", x + 0.3, drain + 0.01, x + 0.45, drain + 0.16)
-    else:
-        contact_row(draw, x, drain, drain - 0.03, SWITCH_BUS)
+        draw.box("via1", pad.cx - 0.075, strip.cy - 0.075, pad.cx + 0.075, strip.cy + 0.075)
+        draw.box("via1", line + 0.085, strip.cy - 0.075, line + 0.235, strip.cy + 0.075)
 
 
 def half(name):
@@ -593,93 +716,122 @@ def half(name):
     info = {}
     trunks = Trunks(draw)
 
-    # switch row
-    last = pair_x(UNARY)
-    row_end = last + SWITCH_PITCH
+    # switch row, its node bus and the tap strip above it
+    row_end = pair_x(UNARY) + SWITCH_PITCH
+    strip = Box(ROW_X0 - 0.6, TAP_Y, row_end + 0.4, TAP_Y + 0.41)
     for k in range(-1, UNARY + 1):
-        switch_half(draw, pair_x(k), k in (-1, UNARY))
-    riser_x = row_end + 1.5
-    draw.box("met1", pair_x(0), SWITCH_BUS, riser_x + 0.6, SWITCH_BUS + 1.0)
-    tap_y = SWITCH_BUS + 1.5
-    tap_end = row_end + 0.4
-    strip = Box(ROW_X0 - 0.6, tap_y, tap_end, tap_y + 0.41)
-    draw.box("tap", strip)
-    draw.box("psdm", strip.grow(0.125))
-    contacts = Box(strip.x0 + 0.12, strip.cy - 0.085, strip.x1 - 0.12, strip.cy + 0.085)
-    draw.cuts("licon", contacts, 0.17, 0.17, 0, 0)
-    draw.box("li", strip)
-    draw.cuts("mcon", contacts, 0.17, 0.19, 0, 0)
-    draw.box("met1", strip)
+        switch_half(draw, pair_x(k), k in (-1, UNARY), strip)
+    tap_strip(draw, strip, "p")
     info["tap_strip"] = strip
+    switch_bus = draw.box("met3", pair_x(0), 0.3, row_end + 0.5 + NODE_BUS, 0.3 + NODE_BUS)
+    jog_x = row_end + 0.5
 
-    # dummies tie every terminal to the tap strip
-    drain = 0.165 + SWITCH["l"] + 0.08
-    for k in (-1, UNARY):
-        x = pair_x(k)
-        draw.box("met2", x + 0.215, drain - 0.065, x + 0.535, strip.y1)
-        draw.box("via1", x + 0.3, strip.cy - 0.075, x + 0.45, strip.cy + 0.075)
-        x += SWITCH["w"]
-        draw.box("met2", x + 0.205, 0.17, x + 0.525, strip.y1)
-        draw.box("via1", x + 0.29, strip.cy - 0.075, x + 0.44, strip.cy + 0.075)
-
-    # tap strip down to the vss rail on the axis
-    vss_x = row_end + 0.1
-    draw.stack(1, 3, Box(vss_x - 0.2, strip.y0, vss_x + 0.2, strip.y1))
-    draw.box("met3", vss_x - 0.2, 0, vss_x + 0.2, strip.y1)
-    info["vss_stub"] = vss_x
-
-    # u_p riser foot
-    draw.stack(1, 3, Box(riser_x - 0.6, SWITCH_BUS, riser_x + 0.6, SWITCH_BUS + 1.0))
-
-    # gate resistor
-    res_x = riser_x + 0.6 + 0.3 + 0.41 + 0.6 + 0.5
-    res_y = 3.5
-    poly, (res_low, res_high) = resistor(draw, res_x, res_y, GATE_RESISTOR["l"])
-    res_ring, res_outer = ring(draw, poly.grow(0.5), "p")
-    x_core = res_outer.x1 + 1.5
-
-    # keep-alive sinks, cascode wells and their rails
-    ka_y = 2.5
+    # unary keep-alive sink, its node bus level with the cascode's
     count, finger = fingers(UNARY_KEEP_ALIVE["w"], UNARY_KEEP_ALIVE["finger"])
-    cols, gates = alternate(count, "vss", "node", "vb_ka")
-    keep_u = Row(draw, x_core + 0.91, ka_y, "n", [("ka", UNARY_KEEP_ALIVE["l"], finger, cols, gates)],
-                 ["vss", "node"], bus=1.0, bus_space=0.4)
+    keep_u = Row(draw, jog_x + NODE_BUS + 0.5 + 0.91, KEEP_ALIVE_Y, "n",
+                 [("ka", UNARY_KEEP_ALIVE["l"], finger, *alternate(count, "vss", "node", "vb_ka"))],
+                 [("vss", 3.2), ("node", NODE_BUS)], bus_space=0.4, bus_start=0.1)
     keep_u_ring, keep_u_outer = ring(draw, keep_u.box.grow(0.5), "p")
     tie_ring(draw, keep_u, "vss", keep_u_ring)
+    draw.box("met1", strip.x1 - 0.5, strip.y0, keep_u_ring["left"].x1, strip.y1)
 
-    # The deep n-wells of the two halves must stay 6.3 um apart across the axis.
-    cascode_y = 6.1
+    # cascodes in their wells
     hole_x = keep_u_outer.x1 + NODE_GAP + 0.45 + 1.2
-    cas_u, hole_u = pocket(draw, hole_x + 1.2, cascode_y, UNARY_CASCODE, "node")
-    cas_b, hole_b = pocket(draw, hole_u.x1 + 2.5 + 1.2, cascode_y, BINARY_CASCODE, "bnode")
+    cas_u, hole_u = pocket(draw, hole_x + 1.21, CASCODE_Y, UNARY_CASCODE, "node",
+                           [("node", NODE_BUS), ("out", NODE_BUS)])
+    cas_b, hole_b = pocket(draw, hole_u.x1 + 2.5 + 1.21, CASCODE_Y, BINARY_CASCODE, "bnode",
+                           [("bnode", 3.3), ("out", 5.6)])
     dnwell, dn_outer, dn_ring = deep_well(draw, [hole_u, hole_b])
     info["holes"] = [hole_u, hole_b]
     info["dnwell"] = dnwell
 
+    # Each gate strap leaves on a met4 stack whose met3 pad sits just under the source bus, so
+    # the met3 plates over the source buses start 0.4 um above it.
+    gate_stacks = {}
+    for key, row, at in (("u", cas_u, -0.5), ("b", cas_b, -0.5)):
+        strap = row.strap("cascode")
+        x = strap.x1 + at
+        area = Box(x - 0.4, strap.y0, x + 0.4, strap.y1)
+        draw.stack(1, 4, area)
+        gate_stacks[key] = area
+    plate_y0 = snap(max(a.cy for a in gate_stacks.values()) + 0.25 + 0.45)
+
+    # node plates on met3, the unary one running back to the switch row's bus
+    node_u = cas_u.buses["node"]
+    plate_u = draw.box("met3", jog_x, plate_y0, node_u.x1, node_u.y1)
+    draw.box("met3", jog_x, switch_bus.y0, jog_x + NODE_BUS, node_u.y1)
+    for bus in (node_u, keep_u.buses["node"]):
+        draw.cuts("via2", Box(bus.x0, plate_y0, bus.x1, bus.y1), 0.2, 0.2, 0.1, 0.1)
+    info["node_u"] = plate_u
+
+    # output islands on met3 under a met4 plate that rises to the top edge
+    outs = []
+    for row in (cas_u, cas_b):
+        bus = row.buses["out"]
+        draw.box("met3", bus)
+        draw.cuts("via2", bus, 0.2, 0.2, 0.1, 0.1)
+        draw.cuts("via3", bus, 0.2, 0.2, 0.1, 0.1)
+        outs.append(bus)
+    riser_x = dn_outer.x1 + 0.6
+    out_low = outs[0].y0
+    for bus in outs:
+        draw.box("met4", bus)
+    draw.box("met4", outs[0].x0, out_low, riser_x + OUTPUT_BUS, outs[0].y1)
+    info["out_riser_x"] = (riser_x, riser_x + OUTPUT_BUS)
+    info["out_low"] = out_low
+
+    # binary keep-alive sink beyond the riser, its node bus under the binary plate
     count, finger = fingers(BINARY_KEEP_ALIVE["w"], BINARY_KEEP_ALIVE["finger"])
-    cols, gates = alternate(count, "vss", "bnode", "vb_ka")
-    keep_b = Row(draw, dn_outer.x1 + NODE_GAP + 0.91, ka_y, "n",
-                 [("ka", BINARY_KEEP_ALIVE["l"], finger, cols, gates)], ["vss", "bnode"],
-                 bus=1.0, bus_space=0.4)
+    keep_b = Row(draw, riser_x + OUTPUT_BUS + 0.6 + 0.91, KEEP_ALIVE_Y, "n",
+                 [("ka", BINARY_KEEP_ALIVE["l"], finger, *alternate(count, "vss", "bnode", "vb_ka"))],
+                 [("vss", 2.0), ("bnode", 3.6)], bus_space=0.4, bus_start=0.1)
     keep_b_ring, keep_b_outer = ring(draw, keep_b.box.grow(0.5), "p")
     tie_ring(draw, keep_b, "vss", keep_b_ring)
+    node_b = cas_b.buses["bnode"]
+    ka_node_b = keep_b.buses["bnode"]
+    plate_b = draw.box("met3", node_b.x0, plate_y0, ka_node_b.x1, node_b.y1)
+    draw.cuts("via2", Box(node_b.x0, plate_y0, node_b.x1, node_b.y1), 0.2, 0.2, 0.1, 0.1)
+    draw.cuts("via2", Box(ka_node_b.x0, plate_y0, ka_node_b.x1, ka_node_b.y1), 0.2, 0.2, 0.1, 0.1)
+    info["node_b"] = plate_b
 
-    # binary gate capacitor beside its keep-alive sink
-    cap_b, plate_b, top_b = mim(draw, keep_b_outer.x1 + 1.5, cascode_y, BINARY_GATE_CAP)
-    draw.box("met3", keep_b_ring["right"].x0, plate_b.y0, plate_b.x1, plate_b.y0 + 1.0)
-    draw.stack(1, 3, Box(keep_b_ring["right"].x0, plate_b.y0, keep_b_ring["right"].x1, plate_b.y0 + 1.0))
-    nodes_right = plate_b.x1
+    # gate resistors and capacitors, binary first; the binary gate takes the upper terminal and
+    # the unary gate the lower one, so that the two gate lines never cross
+    x = keep_b_outer.x1 + 1.5
+    terminals, rings, outers = {}, [keep_u_ring, keep_b_ring], [keep_b_outer]
+    for key, res_size, cap_size in (("b", BINARY_GATE_RESISTOR, BINARY_GATE_CAP),
+                                    ("u", UNARY_GATE_RESISTOR, UNARY_GATE_CAP)):
+        (low, high), res_ring, res_outer = resistor(draw, x + 0.91, KEEP_ALIVE_Y, res_size)
+        gate, hold = (high, low) if key == "b" else (low, high)
+        cap, cap_ring, cap_outer = mos_cap(draw, res_outer.x1 + 0.5 + 0.91 + 0.4, hold.cy + 0.325, "n", "hold",
+                                           "vss", cap_size["w"], cap_size["l"], cap_size["finger"])
+        rings += [res_ring, cap_ring]
+        outers += [res_outer, cap_outer]
+        feet = [Box(term.x1 - 0.8, term.cy - 0.4, term.x1, term.cy + 0.4) for term in (gate, hold)]
+        strap = cap.strap("cap")
+        feet.append(Box(strap.x0 + 0.1, strap.y0, strap.x0 + 0.9, strap.y1))
+        for foot in feet:
+            draw.stack(1, 4, foot)
+        terminals[key] = feet
+        x = max(res_outer.x1, cap_outer.x1) + 1.5
+    nodes_right = x
+
+    # resistor heads to their capacitor gates on met4
+    head, cap_gate = terminals["b"][1:]
+    hold_b = draw.box("met4", head.x0, head.y0, cap_gate.x1, head.y1)
+    head, cap_gate = terminals["u"][1:]
+    hold_u = draw.box("met4", head.x0, head.y0, cap_gate.x1, head.y1)
+    info["hold"] = dict(u=hold_u, b=hold_b)
+
+    # cascode gates to their resistors on met4, the unary line under the binary one
+    for key, y in (("u", 4.55), ("b", None)):
+        stack, foot = gate_stacks[key], terminals[key][0]
+        y = stack.cy if y is None else y
+        draw.wire("met4", 0.5, [(stack.cx, stack.cy), (stack.cx, y), (foot.cx, y), (foot.cx, foot.cy)])
+        info[f"gate_{key}"] = Box(stack.cx, y - 0.25, stack.cx + 1.0, y + 0.25)
 
     # supplies and keep-alive gates go down to the rails on the axis
-    for sides in (keep_u_ring, keep_b_ring, res_ring):
-        x = sides["bottom"].x0 + 1.0
-        draw.stack(1, 3, Box(x - 0.2, sides["bottom"].y0, x + 0.2, sides["bottom"].y1))
-        draw.box("met3", x - 0.2, 0, x + 0.2, sides["bottom"].y1)
-    x = dn_ring["bottom"].x0 + 1.0
-    draw.stack(1, 3, Box(x - 0.2, dn_ring["bottom"].y0, x + 0.2, dn_ring["bottom"].y1))
-    draw.box("met3", x - 0.2, 0, x + 0.2, dn_ring["bottom"].y1)
-    info["vdda_stub"] = x
-    info["vss_stubs"] = [vss_x] + [s["bottom"].x0 + 1.0 for s in (keep_u_ring, keep_b_ring, res_ring)]
+    info["vss_stubs"] = [drop(draw, sides) for sides in rings]
+    info["vdda_stubs"] = [drop(draw, dn_ring)]
     info["ka_stubs"] = []
     for row in (keep_u, keep_b):
         strap = row.strap("ka")
@@ -688,90 +840,45 @@ def half(name):
         draw.box("met3", x - 0.2, 0, x + 0.2, strap.y1)
         info["ka_stubs"].append(x)
 
-    # rails above the node row
-    rail_y = max(dn_outer.y1, keep_u_outer.y1, plate_b.y1) + 0.6
-    rail_u = draw.box("met2", riser_x - 0.6, rail_y, nodes_right, rail_y + 1.0)
-    rail_b = draw.box("met2", hole_b.x0, rail_y + 1.4, nodes_right, rail_y + 1.9)
-    rail_out = draw.box("met2", hole_u.x0, rail_y + 2.3, hole_b.x1, rail_y + 3.5)
-    draw.box("met3", riser_x - 0.6, SWITCH_BUS, riser_x + 0.6, rail_u.y1)
-    draw.cuts("via2", Box(riser_x - 0.6, rail_u.y0, riser_x + 0.6, rail_u.y1), 0.2, 0.2, 0.1, 0.1)
-    info["rail_u"], info["rail_b"], info["rail_out"] = rail_u, rail_b, rail_out
-
-    # amplifiers
-    amp_y = max(rail_out.y1 + 0.8, dnwell.y1 + 4.5 + 0.1)
+    # amplifiers, the unary one over its sink and cascode, the binary one beyond the riser
+    amp_y = max(dnwell.y1 + 4.5 + 0.1, max(outer.y1 for outer in outers) + 1.0)
     amps = {}
-    x = x_core
-    for key, ratio in (("u", UNARY_RATIO), ("b", BINARY_RATIO)):
-        cell_draw, box, ports, inner = amplifier(f"boost_amp_{key}", ratio)
-        origin = (x - box.x0, amp_y - box.y0)
+    for key, params, x0, target in (("u", UNARY_AMP, jog_x, keep_u.buses["node"].cx),
+                                    ("b", BINARY_AMP, riser_x + OUTPUT_BUS + 0.6, ka_node_b.cx)):
+        cell_draw, box, ports, inner = amplifier(f"boost_amp_{key}", params["ratio"], params["reg"],
+                                                 target - x0)
+        origin = (x0 - box.x0, amp_y - box.y0)
         draw.cell.add(gdstk.Reference(cell_draw.cell, origin))
         amps[key] = dict(box=box.moved(*origin), tail=inner["tail"].moved(*origin),
                          ports={k: snap(v + origin[0]) for k, v in ports.items()})
-        x = box.moved(*origin).x1 + 1.5
-    amps_right = x
+    if amps["u"]["box"].x1 > riser_x - 0.5:
+        raise ValueError("the unary amplifier runs into the output riser")
     amp_top = max(a["box"].y1 for a in amps.values())
     info["amps"] = amps
 
-    # inputs of the amplifiers from the node rails
-    for key, rail in (("u", rail_u), ("b", rail_b)):
+    # amplifier inputs from their nodes
+    for key, plate in (("u", plate_u), ("b", None)):
         x = amps[key]["ports"]["inn"]
-        if not rail.x0 + 0.5 < x < rail.x1 - 0.5:
-            draw.box("met2", min(rail.x0, x - 0.5), rail.y0, max(rail.x1, x + 0.5), rail.y1)
-        trunks.placed.append((x, rail.y0, amps[key]["box"].y0))
-        draw.box("met3", x - TRUNK / 2, rail.y0, x + TRUNK / 2, amps[key]["box"].y0 + 0.1)
-        draw.cuts("via2", Box(x - TRUNK / 2, rail.y0, x + TRUNK / 2, rail.y1), 0.2, 0.2, 0.1, 0.1)
-
-    # keep the cascode gate contacts clear of the rail connections
-    for strap, x in ((cas_u.strap("cascode"), cas_u.strap("cascode").x0 + 0.5),
-                     (cas_b.strap("cascode"), cas_b.strap("cascode").x1 - 0.5)):
-        trunks.placed += [(x - 0.2, strap.y0, strap.y1), (x + 0.2, strap.y0, strap.y1)]
-    # several connections share the full-scale current of the unary cascode
-    for row, net, rail, span in ((keep_u, "node", rail_u, 4), (cas_u, "node", rail_u, 6),
-                                 (cas_u, "out", rail_out, 6), (cas_b, "bnode", rail_b, 1),
-                                 (cas_b, "out", rail_out, 1), (keep_b, "bnode", rail_b, 1)):
-        bar = row.buses[net]
-        room = row.box.grow(0.4)
-        placed = 0
-        for i in range(span):
-            x_range = (room.x0 + room.w * i / span, room.x0 + room.w * (i + 1) / span)
-            try:
-                trunks.add(bar.y0, rail.y1, [(row, net), (2, rail)], x_range=x_range, name=net)
-                placed += 1
-            except ValueError:
-                continue
-        if not placed:
-            raise ValueError(f"no track from the {net} bus to its rail")
-
-    # gate of the unary cascode to its resistor, on met4
-    strap = cas_u.strap("cascode")
-    draw.stack(1, 4, Box(strap.x0 + 0.1, strap.y0, strap.x0 + 0.9, strap.y1))
-    res_foot = Box(res_low.cx - 0.4, res_low.cy - 0.4, res_low.cx + 0.4, res_low.cy + 0.4)
-    draw.stack(1, 4, res_foot)
-    gate_line = draw.box("met4", res_foot.x0, strap.y0 - 0.2, strap.x0 + 0.9, strap.y1 + 0.2)
-    draw.box("met4", res_foot.x0, res_foot.y0, res_foot.x1, gate_line.y1)
-    info["gate_u"] = gate_line
-
-    # gate of the binary cascode to its capacitor, on met4
-    strap = cas_b.strap("cascode")
-    draw.stack(1, 4, Box(strap.x1 - 0.9, strap.y0, strap.x1 - 0.1, strap.y1))
-    gate_line = draw.box("met4", strap.x1 - 0.9, strap.y0 - 0.2, top_b.x0 + 1.0, strap.y1 + 0.2)
-    draw.box("met4", top_b.x0, gate_line.y0, top_b.x0 + 1.0, top_b.y0 + 1.0)
-    info["gate_b"] = gate_line
+        if plate is None:
+            low = plate_b.y0
+        else:
+            low = plate.y1 - 1.0
+        draw.box("met3", x - TRUNK / 2, low, x + TRUNK / 2, amps[key]["box"].y0 + 0.1)
 
     # band of shared nets above the amplifiers
-    band_x0 = row_end + 0.5
-    right = max(amps_right, nodes_right + 1.5)
+    band_x0 = jog_x
+    right = max(amps["b"]["box"].x1, nodes_right) + 0.5
     y = amp_top + 0.6
     band = {}
     for net in BAND:
-        height = 1.0 if net in ("vdda", "vss") else 0.4
+        height = 1.5 if net in ("vdda", "vss") else 0.4
         band[net] = draw.box("met2", band_x0, y, right, y + height)
         y += height + 0.3
     top = y + 0.3
     info["band"] = band
     for key, amp in amps.items():
         for port, x in amp["ports"].items():
-            net = dict(inp="v_cn", vb_nc_r="vb_nc", en_b_r="en_b").get(port, port)
+            net = AMP_PORTS.get(port, port.rstrip("0123456789"))
             if net in band:
                 bar = band[net]
                 draw.box("met3", x - TRUNK / 2, amp["box"].y1 - 0.1, x + TRUNK / 2, bar.y1)
@@ -781,64 +888,28 @@ def half(name):
 
     # switch gate lines to the top edge
     for k in range(UNARY):
-        x = pair_x(k) + SWITCH["w"]
-        draw.box("met2", x + 0.205, 0.17, x + 0.525, top)
+        x = pair_x(k) + SWITCH["w"] / SWITCH["fingers"] + 0.205
+        draw.box("met2", x, strip.y1, x + 0.32, top)
 
-    # output rail to the top edge on met4
-    placed = 0
-    for i in range(6):
-        span = (rail_out.x0 + rail_out.w * i / 6 + 0.2, rail_out.x0 + rail_out.w * (i + 1) / 6 - 0.2)
-        try:
-            x = trunks.add(rail_out.y0, rail_out.y1, [(2, rail_out)], x_range=span, name="outp")
-        except ValueError:
-            continue
-        draw.cuts("via3", Box(x - TRUNK / 2, rail_out.y0, x + TRUNK / 2, rail_out.y1), 0.2, 0.2, 0.1, 0.1)
-        placed += 1
-    if not placed:
-        raise ValueError("no track from the output rail to met4")
-    draw.box("met4", rail_out.x0 + 0.5, rail_out.y0, rail_out.x1 - 0.5, rail_out.y1)
-    x = hole_u.cx
-    out_riser = draw.box("met4", x - 1.0, rail_out.y0, x + 1.0, top)
+    # output riser on met4 to the top edge
+    out_riser = draw.box("met4", riser_x, out_low, riser_x + OUTPUT_BUS, top)
     info["out_riser"] = out_riser
 
-    # unary gate capacitor, tied down to the tap strip between the switch lines
-    cap_u, plate_u, top_u = mim(draw, row_end - 1.0 - UNARY_GATE_CAP["w"], 4.5, UNARY_GATE_CAP,
-                                plate_down=4.3 - strip.y0)
-    for k in range(UNARY):
-        x = pair_x(k) + 0.75 * SWITCH["w"] + 0.18
-        if plate_u.x0 + 0.3 < x < plate_u.x1 - 0.3:
-            draw.stack(1, 3, Box(x - 0.25, strip.y0, x + 0.25, strip.y1))
-    foot = Box(res_high.cx - 0.4, res_high.cy - 0.4, res_high.cx + 0.4, res_high.cy + 0.4)
-    draw.stack(1, 4, foot)
-    info["hold"] = draw.box("met4", top_u.x1 - 1.0, foot.y0, foot.x1, foot.y1)
-
-    # decoupling capacitor, its bottom plate on vdda and its top plate brought to the band
-    cap_d, plate_d, top_d = mim(draw, row_end - 1.0 - DECAP["w"], top - 1.5 - DECAP["l"], DECAP)
-    bar = band["vdda"]
-    draw.box("met3", plate_d.x1 - 1.0, bar.y0, band_x0 + 1.2, bar.y1)
-    draw.cuts("via2", Box(band_x0 + 0.2, bar.y0, band_x0 + 1.2, bar.y1), 0.2, 0.2, 0.1, 0.1)
-    low, high = band["tail_gate"], band["top_gate"]
-    info["decap_x"] = band_x0 + 2.4
-    draw.box("met4", top_d.x1 - 1.0, low.y0, band_x0 + 2.9, high.y1)
-
-    info["x_core"] = x_core
     info["top"] = top
     info["right"] = right
-    info["amp_top"] = amp_top
-    info["riser_x"] = riser_x
-    info["res"] = (res_low, res_high, res_outer)
     info["row_end"] = row_end
+    info["switch_bus"] = switch_bus
     info["trunks"] = trunks
     return draw, info
 
 
 def shared_rows(draw, x, y_p, y_n, min_width):
-    """Enable, tail gate and top bias: PMOS row above the axis, NMOS row below it."""
-    def part(name, cols, gates, finger=None):
+    """Enable, tail gate and top source gates: PMOS row above the axis, NMOS row below it."""
+    def part(name, cols, gates):
         w, l = SHARED[name]
-        return (name, l, finger or w, cols, gates)
+        return (name, l, w, cols, gates)
 
-    count, finger = fingers(SHARED["trd"][0], SHARED_FINGER)
+    count, finger = fingers(SHARED["trd"][0], FINGER)
     pmos = Row(draw, x, y_p, "p", [
         part("enb_p", ["en_b", "vdda"], ["boost_en"]),
         part("en_p", ["en", "vdda"], ["en_b"]),
@@ -846,16 +917,27 @@ def shared_rows(draw, x, y_p, y_n, min_width):
         part("tgoff", ["tail_gate", "vdda"], ["en"]),
         part("troff", ["top_gate", "vdda"], ["en"]),
         ("trd", SHARED["trd"][1], finger, *alternate(count, "vdda", "top_gate", "top_gate")),
-    ], ["en_b", "en", "tail_gate", "vb_tail", "vdda", "top_gate"], min_width=min_width)
+        part("tloff", ["topl_gate", "vdda"], ["en"]),
+        part("tld", ["vdda", "topl_gate"], ["topl_gate"]),
+    ], ["en_b", "en", "tail_gate", "vb_tail", "vdda", "top_gate", "topl_gate"], min_width=min_width)
+    width, length = SHARED["trs"]
     nmos = Row(draw, x, y_n, "n", [
         part("enb_n", ["en_b", "vss"], ["boost_en"]),
         part("en_n", ["en", "vss"], ["en_b"]),
         part("tgn", ["tail_gate", "vb_tail"], ["en"]),
         part("tren", ["top_gate", "top_sw"], ["en"]),
-        part("trc", ["top_sw", "top_ref"], ["vb_nc"]),
-        part("trs", ["top_ref", "vss"], ["vb_ns"]),
-    ], ["en_b", "en", "tail_gate", "vb_tail", "top_gate", "top_sw", "top_ref", "vss"], min_width=min_width)
+        # xtrs and xtls share their source and their gate strap
+        ("trs", length, width, ["top_sw", "vss", "topl_sw"], ["vb_ns", "vb_ns"]),
+        part("tlen", ["topl_sw", "topl_gate"], ["en"]),
+    ], ["en_b", "en", "tail_gate", "vb_tail", "top_gate", "top_sw", "topl_sw", "topl_gate", "vss"],
+        min_width=min_width)
     return pmos, nmos
+
+
+def decaps(draw, x, y, kind, table, min_width=0.0):
+    parts = [(name, l, finger, [supply] * (round(w / finger) + 1), [gate] * round(w / finger))
+             for name, (gate, w, l, finger) in table.items() for supply in ["vdda" if kind == "p" else "vss"]]
+    return Row(draw, x, y, kind, parts, [("vdda" if kind == "p" else "vss", 1.0)], min_width=min_width)
 
 
 def build():
@@ -870,9 +952,10 @@ def build():
 
     # source row of every switch pair, on the axis
     strip = info["tap_strip"]
+    width = SWITCH["w"] / SWITCH["fingers"]
     for k in range(-1, UNARY + 1):
         x = pair_x(k)
-        middle = x + SWITCH["w"] / 2
+        middle = x + width / 2
         contact_row(draw, x, -0.085, -0.145, 0.145)
         draw.box("via1", middle - 0.075, -0.075, middle + 0.075, 0.075)
         dummy = k in (-1, UNARY)
@@ -886,43 +969,36 @@ def build():
         if dummy:
             draw.box("via1", middle - 0.075, strip.cy - 0.075, middle + 0.075, strip.cy + 0.075)
         else:
-            gate = x + SWITCH["w"] + 0.365
+            gate = x + width + 0.365
             labels += [(2, f"cs{k}", middle, top - 0.2), (2, f"sp{k}", gate, top - 0.2),
                        (2, f"sn{k}", gate, -top + 0.2)]
 
     # rails on the axis
-    x0 = info["vss_stub"] - 0.35
+    x0 = info["row_end"] + 0.5 + NODE_BUS + 0.5
     x_col = info["right"] + 1.0
     rails = dict(vb_ka=(0.35, 0.75), vss=(-0.2, 0.2), vdda=(-0.75, -0.35))
-    for net, (y0, y1) in rails.items():
-        draw.box("met2", x0, y0, x_col + 1.0, y1)
-    for net, xs in (("vss", info["vss_stubs"]), ("vdda", [info["vdda_stub"]]), ("vb_ka", info["ka_stubs"])):
+    for net, xs in (("vss", info["vss_stubs"]), ("vdda", info["vdda_stubs"]), ("vb_ka", info["ka_stubs"])):
         y0, y1 = rails[net]
         for x in xs:
             draw.cuts("via2", Box(x - 0.2, y0, x + 0.2, y1), 0.2, 0.2, 0.1, 0.1)
 
-    # decoupling capacitors onto their nets: tail gate above, top gate below
-    x = info["decap_x"]
-    for net, sign in (("tail_gate", 1), ("top_gate", -1)):
-        bar = info["band"][net]
-        area = Box(x - 0.4, sign * bar.y0, x + 0.4, sign * bar.y1)
-        draw.box("met3", area)
-        draw.cuts("via3", area, 0.2, 0.2, 0.1, 0.1)
-        draw.cuts("via2", area, 0.2, 0.2, 0.1, 0.1)
-
     # shared column
     trunks = Trunks(draw)
-    # The NMOS row hangs below the axis rails, so a throwaway copy measures its height first.
+    # The NMOS rows hang below the axis rails, so a throwaway copy measures their height first.
     probe = Drawing("probe")
     _, probe_n = shared_rows(probe, 0, 0, 0, SHARED_MIN_WIDTH)
+    probe_d = decaps(probe, 0, 0, "n", DECAP_N)
     row_x = x_col + 0.5 + 0.41 + 0.18 + 0.3
     ring_gap = 0.5 + 0.41 + 0.5
     y_p = rails["vb_ka"][1] + ring_gap + STRAP_GAP + STRAP + 0.3
     y_n = rails["vdda"][0] - ring_gap - 0.3 - probe_n.box.y1
     pmos, nmos = shared_rows(draw, row_x, y_p, y_n, SHARED_MIN_WIDTH)
-    p_ring, p_outer = ring(draw, pmos.box.grow(0.5), "n")
-    n_ring, n_outer = ring(draw, nmos.box.grow(0.5), "p")
-    for row, net, sides in ((pmos, "vdda", p_ring), (nmos, "vss", n_ring)):
+    pdecap = decaps(draw, row_x, pmos.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", DECAP_P)
+    ndecap = decaps(draw, row_x, nmos.box.y0 - 1.0 - probe_d.box.y1, "n", DECAP_N)
+    p_ring, p_outer = ring(draw, pmos.box.union(pdecap.box).grow(0.5), "n")
+    n_ring, n_outer = ring(draw, nmos.box.union(ndecap.box).grow(0.5), "p")
+    for row, net, sides in ((pmos, "vdda", p_ring), (pdecap, "vdda", p_ring), (nmos, "vss", n_ring),
+                            (ndecap, "vss", n_ring)):
         tie_ring(draw, row, net, sides)
     x_end = max(p_outer.x1, n_outer.x1) + 0.18 + 0.5
     band = {}
@@ -936,47 +1012,56 @@ def build():
     t = trunks.add
     x = t(nmos.strap("enb_n").y0, top, [(1, nmos.strap("enb_n")), (1, pmos.strap("enb_p"))], name="boost_en")
     labels.append((3, "boost_en", x, top - 0.3))
-    x = t(-top, top, [(1, nmos.strap("trc")), (2, band["vb_nc"]), (2, band["-vb_nc"])], name="vb_nc")
-    labels.append((3, "vb_nc", x, top - 0.3))
     x = t(nmos.strap("trs").y0, top, [(1, nmos.strap("trs"))], name="vb_ns")
     labels.append((3, "vb_ns", x, top - 0.3))
     for row, name, net in ((pmos, "en_p", "en_b"), (pmos, "tgp", "en_b"), (pmos, "tgoff", "en"),
-                           (pmos, "troff", "en"), (pmos, "trd", "top_gate"), (nmos, "en_n", "en_b"),
-                           (nmos, "tgn", "en"), (nmos, "tren", "en")):
+                           (pmos, "troff", "en"), (pmos, "trd", "top_gate"), (pmos, "tloff", "en"),
+                           (pmos, "tld", "topl_gate"), (nmos, "en_n", "en_b"), (nmos, "tgn", "en"),
+                           (nmos, "tren", "en"), (nmos, "tlen", "en")):
         strap = row.strap(name)
         t(strap.y0, row.buses[net].y1, [(1, strap), (row, net)], name=name)
-    for net in ("en", "en_b", "tail_gate", "top_gate"):
+    for row, name in ((pdecap, "dtg"), (pdecap, "dtop"), (pdecap, "dtopl")):
+        strap = row.strap(name)
+        net = DECAP_P[name][0]
+        t(pmos.buses[net].y0, strap.y1, [(1, strap), (pmos, net)], name=name)
+    for net, row, name in (("v_cn", pdecap, "dcn"), ("vb_pc", pdecap, "dpc"), ("vb_nc", ndecap, "dnc")):
+        strap = row.strap(name)
+        x = t(-top, top, [(1, strap), (2, band[net]), (2, band["-" + net])], span, name=net)
+        labels.append((3, net, x, top - 0.3))
+    for net in ("en", "en_b", "tail_gate", "top_gate", "topl_gate"):
         t(-top, top, [(pmos, net), (nmos, net), (2, band[net]), (2, band["-" + net])], span, name=net)
     x = t(nmos.buses["vb_tail"].y0, top, [(pmos, "vb_tail"), (nmos, "vb_tail")], span, name="vb_tail")
     labels.append((3, "vb_tail", x, top - 0.3))
     for net in ("vdda", "vss"):
-        row = pmos if net == "vdda" else nmos
-        x = t(-top, top, [(row, net), (2, band[net]), (2, band["-" + net]), (2, rails[net])], span, name=net)
+        rows = [pmos, pdecap] if net == "vdda" else [nmos, ndecap]
+        for i in range(2):
+            x = t(-top, top, [(row, net) for row in rows] + [(2, band[net]), (2, band["-" + net]),
+                                                              (2, rails[net])], span, name=net)
         labels.append((3, net, x, top - 0.3))
-    for net in ("v_cn", "vg_fixed"):
-        x = t(-top, top, [(2, band[net]), (2, band["-" + net])], span, name=net)
-        labels.append((3, net, x, top - 0.3))
+    x = t(-top, top, [(2, band["vg_fixed"]), (2, band["-vg_fixed"])], span, name="vg_fixed")
+    labels.append((3, "vg_fixed", x, top - 0.3))
     x = t(rails["vb_ka"].y0, top, [(2, rails["vb_ka"])], span, name="vb_ka")
     labels.append((3, "vb_ka", x, top - 0.3))
-    x = t(top - 3.0, top, [], span, name="vb_pc")
-    labels.append((3, "vb_pc", x, top - 0.3))
 
     # ports of the two halves, the n half mirrored
     amps = info["amps"]
+    riser = info["out_riser"]
     for side, sign in (("p", 1), ("n", -1)):
-        rail_u, rail_b = info["rail_u"], info["rail_b"]
-        labels += [(2, f"u_{side}", rail_u.x0 + 0.5, sign * rail_u.cy),
-                   (2, f"b_{side}", rail_b.x1 - 0.5, sign * rail_b.cy),
-                   (4, f"out{side}", info["out_riser"].cx, sign * (top - 0.3)),
+        labels += [(3, f"u_{side}", info["node_u"].x0 + 1.0, sign * info["node_u"].cy),
+                   (3, f"b_{side}", info["node_b"].x1 - 0.5, sign * info["node_b"].cy),
+                   (4, f"out{side}", riser.cx, sign * (top - 0.3)),
                    (4, f"gate_u{side}", info["gate_u"].cx, sign * info["gate_u"].cy),
                    (4, f"gate_b{side}", info["gate_b"].cx, sign * info["gate_b"].cy),
-                   (4, f"hold_u{side}", info["hold"].cx, sign * info["hold"].cy),
                    (3, f"amp_u{side}", amps["u"]["ports"]["out"], sign * (top - 0.3)),
                    (3, f"amp_b{side}", amps["b"]["ports"]["out"], sign * (top - 0.3))]
         for key in ("u", "b"):
+            hold = info["hold"][key]
+            labels.append((4, f"hold_{key}{side}", hold.cx, sign * hold.cy))
             bar = amps[key]["tail"]
             labels.append((2, f"xa{key}{side}/tail", bar.x0 + 0.3, sign * bar.cy))
-    labels.append((2, "top_gate", info["band"]["top_gate"].x0 + 0.3, info["band"]["top_gate"].cy))
+    for net in ("top_gate", "topl_gate"):
+        bar = info["band"][net]
+        labels.append((2, net, bar.x0 + 0.3, bar.cy))
     for level, text, x, y in labels:
         draw.label(level, text, x, y)
 
