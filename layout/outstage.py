@@ -15,6 +15,8 @@ BINARY_KEEP_ALIVE = dict(w=25, l=1, finger=6.25)
 UNARY_GATE_CAP = dict(w=12, l=4, finger=6)
 BINARY_GATE_CAP = dict(w=2.9, l=4, finger=2.9)
 UNARY_GATE_RESISTOR = dict(w=5.73, l=1.3)
+# Magic takes 0.08 um of each end of a res_high_po body for its heads and wants 0.35 um left
+# (P+ poly.1a), so it flags this 0.5 um body. 0.51 um passes, once the schematic has it.
 BINARY_GATE_RESISTOR = dict(w=0.69, l=0.5)
 
 # boost_amp: (width, length) at ratio 1, or at reg 1 for the regulation stage
@@ -47,6 +49,13 @@ SHARED_MIN_WIDTH = 24
 NODE_BUS = 5.6
 OUTPUT_BUS = 5.6
 CASCODE_COLUMN = 0.5
+# The supplies are held to the same density. The unary sink's 1 mA leaves on three SINK_STUB
+# lines of met3 (0.42 mA/um) to a 4.8 um met4 vss rail on the axis that takes 2.5 mA, and the
+# shared column carries the 5.5 mA of vss on four SUPPLY_TRUNK lines and the 2.8 mA of vdda
+# on two.
+SINK_STUB = 0.8
+SUPPLY_TRUNK = 1.4
+VSS_RAIL = 2.4
 
 UNARY = 31
 SWITCH_PITCH = SWITCH["w"] / SWITCH["fingers"] + 1.0
@@ -567,10 +576,11 @@ def amplifier(name, ratio, reg, inn_x):
                      span, name="out")
     ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top, [(folding, "vg_fixed"), (tail_row, "vg_fixed")],
                           span, name="vg_fixed")
-    # about 1 mA at ratio 1, so the supplies leave on three trunks
-    for i in range(3 if ratio >= 1 else 1):
-        ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(tail_row, "vdda"), (cascode_row, "vdda"),
-                              (load_row, "vdda")], span, name="vdda")
+    # about 1.2 mA at ratio 1, so the supplies leave on several trunks
+    for i in range(4 if ratio >= 1 else 1):
+        if i < 3:
+            ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(tail_row, "vdda"), (cascode_row, "vdda"),
+                                  (load_row, "vdda")], span, name="vdda")
         ports[f"vss{i}"] = t(folding.buses["vss"].y0, top, [(folding, "vss")], span, name="vss")
     box = Box(0, low, max(p_outer.x1, n_outer.x1, pair_outer.x1) + 0.18 + 0.3, top)
     return draw, box, ports, dict(tail=pair.buses["tail"])
@@ -829,16 +839,23 @@ def half(name):
         draw.wire("met4", 0.5, [(stack.cx, stack.cy), (stack.cx, y), (foot.cx, y), (foot.cx, foot.cy)])
         info[f"gate_{key}"] = Box(stack.cx, y - 0.25, stack.cx + 1.0, y + 0.25)
 
-    # supplies and keep-alive gates go down to the rails on the axis
-    info["vss_stubs"] = [drop(draw, sides) for sides in rings]
+    # supplies and keep-alive gates go down to the rails on the axis, the sinks' sources on
+    # wide stubs straight from their buses
+    info["vss_stubs"] = [drop(draw, sides) for sides in rings[2:]]
     info["vdda_stubs"] = [drop(draw, dn_ring)]
-    info["ka_stubs"] = []
-    for row in (keep_u, keep_b):
+    info["ka_stubs"], info["sink_stubs"] = [], []
+    for row, count in ((keep_u, 3), (keep_b, 1)):
         strap = row.strap("ka")
-        x = strap.x1 - 0.6
-        draw.stack(1, 3, Box(x - 0.2, strap.y0, x + 0.2, strap.y1))
-        draw.box("met3", x - 0.2, 0, x + 0.2, strap.y1)
-        info["ka_stubs"].append(x)
+        ka_x = strap.x1 - 0.6
+        draw.stack(1, 3, Box(ka_x - 0.2, strap.y0, ka_x + 0.2, strap.y1))
+        draw.box("met3", ka_x - 0.2, 0, ka_x + 0.2, strap.y1)
+        info["ka_stubs"].append(ka_x)
+        bus = row.buses["vss"]
+        for i in range(count):
+            x = bus.x0 + 1.0 + i * (ka_x - 1.4 - bus.x0 - 1.0) / max(1, count - 1)
+            draw.box("met3", x - SINK_STUB / 2, 0, x + SINK_STUB / 2, bus.y1)
+            draw.cuts("via2", Box(x - SINK_STUB / 2, bus.y0, x + SINK_STUB / 2, bus.y1), 0.2, 0.2, 0.1, 0.1)
+            info["sink_stubs"].append(x)
 
     # amplifiers, the unary one over its sink and cascode, the binary one beyond the riser
     amp_y = max(dnwell.y1 + 4.5 + 0.1, max(outer.y1 for outer in outers) + 1.0)
@@ -871,7 +888,7 @@ def half(name):
     y = amp_top + 0.6
     band = {}
     for net in BAND:
-        height = 1.5 if net in ("vdda", "vss") else 0.4
+        height = 2.0 if net in ("vdda", "vss") else 0.4
         band[net] = draw.box("met2", band_x0, y, right, y + height)
         y += height + 0.3
     top = y + 0.3
@@ -981,6 +998,8 @@ def build():
         y0, y1 = rails[net]
         for x in xs:
             draw.cuts("via2", Box(x - 0.2, y0, x + 0.2, y1), 0.2, 0.2, 0.1, 0.1)
+    for x, width in [(x, TRUNK) for x in info["vss_stubs"]] + [(x, SINK_STUB) for x in info["sink_stubs"]]:
+        draw.cuts("via3", Box(x - width / 2, -1.5, x + width / 2, 1.5), 0.2, 0.2, 0.1, 0.1)
 
     # shared column
     trunks = Trunks(draw)
@@ -997,6 +1016,9 @@ def build():
     ndecap = decaps(draw, row_x, nmos.box.y0 - 1.0 - probe_d.box.y1, "n", DECAP_N)
     p_ring, p_outer = ring(draw, pmos.box.union(pdecap.box).grow(0.5), "n")
     n_ring, n_outer = ring(draw, nmos.box.union(ndecap.box).grow(0.5), "p")
+    for sides, kind, y in ((p_ring, "n", (pmos.box.y1 + pdecap.box.y0) / 2),
+                           (n_ring, "p", (nmos.box.y0 + ndecap.box.y1) / 2)):
+        tap_strip(draw, Box(sides["left"].x1, y - 0.205, sides["right"].x0, y + 0.205), kind)
     for row, net, sides in ((pmos, "vdda", p_ring), (pdecap, "vdda", p_ring), (nmos, "vss", n_ring),
                             (ndecap, "vss", n_ring)):
         tie_ring(draw, row, net, sides)
@@ -1007,6 +1029,7 @@ def build():
         band["-" + net] = draw.box("met2", bar.x0, -bar.y1, x_end, -bar.y0)
     for net, (y0, y1) in rails.items():
         rails[net] = draw.box("met2", x0, y0, x_end, y1)
+    vss_rail = draw.box("met4", x0, -VSS_RAIL, x_end, VSS_RAIL)
 
     span = (x_col + 0.5, x_end - 0.5)
     t = trunks.add
@@ -1032,11 +1055,13 @@ def build():
         t(-top, top, [(pmos, net), (nmos, net), (2, band[net]), (2, band["-" + net])], span, name=net)
     x = t(nmos.buses["vb_tail"].y0, top, [(pmos, "vb_tail"), (nmos, "vb_tail")], span, name="vb_tail")
     labels.append((3, "vb_tail", x, top - 0.3))
-    for net in ("vdda", "vss"):
+    for net, count in (("vdda", 2), ("vss", 4)):
         rows = [pmos, pdecap] if net == "vdda" else [nmos, ndecap]
-        for i in range(2):
-            x = t(-top, top, [(row, net) for row in rows] + [(2, band[net]), (2, band["-" + net]),
-                                                              (2, rails[net])], span, name=net)
+        drops = [(row, net) for row in rows] + [(2, band[net]), (2, band["-" + net]), (2, rails[net])]
+        if net == "vss":
+            drops.append((4, vss_rail))
+        for i in range(count):
+            x = t(-top, top, drops, span, name=net, width=SUPPLY_TRUNK)
         labels.append((3, net, x, top - 0.3))
     x = t(-top, top, [(2, band["vg_fixed"]), (2, band["-vg_fixed"])], span, name="vg_fixed")
     labels.append((3, "vg_fixed", x, top - 0.3))
