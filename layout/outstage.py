@@ -41,18 +41,19 @@ DECAP_P = dict(dcn=("v_cn", 20, 12, 20), dpc=("vb_pc", 10, 6, 10), dtg=("tail_ga
 DECAP_N = dict(dnc=("vb_nc", 10, 6, 10))
 SHARED_MIN_WIDTH = 24
 
-# Electromigration: the full-scale paths carry at most 1 mA per um of metal width. A unary
-# node carries 4.875 mA (31 cells of 125 uA and the 1 mA keep-alive), an output 5.25 mA with
-# the binary node's 0.37 mA. NODE_BUS of met2 or met3 gives 0.87 mA/um, the met3 plate over a
-# cascode's source bus (5.25 um, see half) 0.93 mA/um, and OUTPUT_BUS of met4 0.94 mA/um. The
-# unary cascode's 0.5 um columns carry met1 strips of 0.43 um with 0.33 mA each (0.76 mA/um).
+# Electromigration: every full-scale path carries at most 1 mA per um of metal width. A unary
+# node carries 4.875 mA (31 cells of 125 uA and the 1 mA keep-alive) and an output 5.25 mA
+# with the binary node's 0.37 mA. NODE_BUS of met3 over the switch row and of met2 in the
+# sink and cascode gives 0.87 mA/um, the 5.375 um met3 plate over the cascode's source bus
+# 0.91 mA/um, and OUTPUT_BUS of met2, met3 and met4 0.94 mA/um. The unary cascode's 0.5 um
+# columns carry 0.43 um met1 strips with 0.33 mA each (0.76 mA/um).
 NODE_BUS = 5.6
 OUTPUT_BUS = 5.6
 CASCODE_COLUMN = 0.5
 # The supplies are held to the same density. The unary sink's 1 mA leaves on three SINK_STUB
 # lines of met3 (0.42 mA/um) to a 4.8 um met4 vss rail on the axis that takes 2.5 mA, and the
-# shared column carries the 5.5 mA of vss on four SUPPLY_TRUNK lines and the 2.8 mA of vdda
-# on two.
+# shared column carries the 5.5 mA of vss on four SUPPLY_TRUNK lines and the 3 mA of vdda on
+# three. Each unary amplifier's 1.2 mA leaves it on four trunks per supply.
 SINK_STUB = 0.8
 SUPPLY_TRUNK = 1.4
 VSS_RAIL = 2.4
@@ -472,9 +473,9 @@ def amplifier(name, ratio, reg, inn_x):
     size.update({key: (snap(w * reg), l) for key, (w, l) in AMP_REG.items()})
     margin, well_gap = 0.5, 0.45
 
-    def device(key, source, drain, gate, finger_max=FINGER, kind=None):
-        count, finger = fingers(size[key][0], finger_max)
-        part = (key, size[key][1], finger, *alternate(count, source, drain, gate))
+    def device(key, source, drain, gate, kind=None, name=None):
+        count, finger = fingers(size[key][0], FINGER)
+        part = (name or key, size[key][1], finger, *alternate(count, source, drain, gate))
         return part + (kind,) if kind else part
 
     def fixed(key, cols, gate):
@@ -498,9 +499,9 @@ def amplifier(name, ratio, reg, inn_x):
     width = max(pair.box.w, AMP_MIN_WIDTH)
     folding = Row(draw, n_x, n_y, "n", [
         fixed("off", ["mirror", "vss"], "en_b"),
-        device("cascode", "fold_l", "mirror", "nc_gate", kind="nlvt") + (),
+        device("cascode", "fold_l", "mirror", "nc_gate", kind="nlvt", name="cas_l"),
         ("sink", size["sink"][1], sink_finger, sink_cols, sink_gates),
-        ("cas_r",) + device("cascode", "fold_r", "out", "reg", kind="nlvt")[1:],
+        device("cascode", "fold_r", "out", "reg", kind="nlvt", name="cas_r"),
         device("reg", "vss", "reg", "fold_r", kind="nlvt"),
         fixed("off_r", ["reg", "vss"], "en_b"),
         fixed("fix_n", ["out", "vg_fixed"], "en_b"),
@@ -544,7 +545,7 @@ def amplifier(name, ratio, reg, inn_x):
     # Every gate trunk runs up to the band, so no two may share a track. Taking the straps in
     # order of their right ends and each trunk as far left as it can go finds tracks whenever
     # any assignment exists. The last three only reach a bus of their own cell.
-    gates = [("inp", pair.strap("pair", "inp")), ("nc_gate", folding.strap("cascode")),
+    gates = [("inp", pair.strap("pair", "inp")), ("nc_gate", folding.strap("cas_l")),
              ("en_b", folding.strap("off")), ("en_b_r", folding.strap("off_r")),
              ("en_b_f", folding.strap("fix_n")), ("tail_gate", tail_row.strap("tail")),
              ("en", tail_row.strap("fix_p")), ("topl_gate", tail_row.strap("top_left")),
@@ -576,11 +577,9 @@ def amplifier(name, ratio, reg, inn_x):
                      span, name="out")
     ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top, [(folding, "vg_fixed"), (tail_row, "vg_fixed")],
                           span, name="vg_fixed")
-    # about 1.2 mA at ratio 1, so the supplies leave on several trunks
     for i in range(4 if ratio >= 1 else 1):
-        if i < 3:
-            ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(tail_row, "vdda"), (cascode_row, "vdda"),
-                                  (load_row, "vdda")], span, name="vdda")
+        ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(tail_row, "vdda"), (cascode_row, "vdda"),
+                              (load_row, "vdda")], span, name="vdda")
         ports[f"vss{i}"] = t(folding.buses["vss"].y0, top, [(folding, "vss")], span, name="vss")
     box = Box(0, low, max(p_outer.x1, n_outer.x1, pair_outer.x1) + 0.18 + 0.3, top)
     return draw, box, ports, dict(tail=pair.buses["tail"])
@@ -651,7 +650,8 @@ ROW_X0 = 1.0
 NODE_GAP = 1.0
 CASCODE_Y = 6.1     # The deep n-wells of the two halves must stay 6.3 um apart across the axis.
 KEEP_ALIVE_Y = 2.5     # its ring clears the rails on the axis
-TAP_Y = 6.3         # tap strip above the switch row's node bus
+SWITCH_BUS_Y = 1.2  # node bus over the switch row, kept off its mirror image
+TAP_Y = 7.2         # tap strip above that bus
 
 
 def pair_x(k):
@@ -706,11 +706,11 @@ def switch_half(draw, x, dummy, strip):
 
     # drain to the node bus on met3, source to its line in the middle
     contact_row(draw, x, drain, drain - 0.06, drain + 0.23)
-    pad = Box(x + 0.145, drain - 0.1, x + 0.425, drain + 0.27)
+    pad = Box(x + 0.145, drain - 0.1, x + 0.425, SWITCH_BUS_Y + 0.385)
     draw.box("met2", pad if not dummy else Box(pad.x0, pad.y0, pad.x1, strip.y1))
     draw.box("via1", x + 0.22, drain + 0.01, x + 0.37, drain + 0.16)
     if not dummy:
-        draw.box("via2", pad.x0 + 0.04, pad.cy - 0.1, pad.x0 + 0.24, pad.cy + 0.1)
+        draw.box("via2", pad.x0 + 0.04, SWITCH_BUS_Y + 0.1, pad.x0 + 0.24, SWITCH_BUS_Y + 0.3)
     contact_row(draw, x, outer, outer - 0.06, outer + 0.23)
     middle = x + width / 2
     draw.box("via1", middle - 0.075, outer + 0.01, middle + 0.075, outer + 0.16)
@@ -724,7 +724,6 @@ def switch_half(draw, x, dummy, strip):
 def half(name):
     draw = Drawing(name)
     info = {}
-    trunks = Trunks(draw)
 
     # switch row, its node bus and the tap strip above it
     row_end = pair_x(UNARY) + SWITCH_PITCH
@@ -733,7 +732,7 @@ def half(name):
         switch_half(draw, pair_x(k), k in (-1, UNARY), strip)
     tap_strip(draw, strip, "p")
     info["tap_strip"] = strip
-    switch_bus = draw.box("met3", pair_x(0), 0.3, row_end + 0.5 + NODE_BUS, 0.3 + NODE_BUS)
+    switch_bus = draw.box("met3", pair_x(0), SWITCH_BUS_Y, row_end + 0.5 + NODE_BUS, SWITCH_BUS_Y + NODE_BUS)
     jog_x = row_end + 0.5
 
     # unary keep-alive sink, its node bus level with the cascode's
@@ -756,12 +755,11 @@ def half(name):
     info["dnwell"] = dnwell
 
     # Each gate strap leaves on a met4 stack whose met3 pad sits just under the source bus, so
-    # the met3 plates over the source buses start 0.4 um above it.
+    # the met3 plates over the source buses start 0.45 um above that pad.
     gate_stacks = {}
-    for key, row, at in (("u", cas_u, -0.5), ("b", cas_b, -0.5)):
+    for key, row in (("u", cas_u), ("b", cas_b)):
         strap = row.strap("cascode")
-        x = strap.x1 + at
-        area = Box(x - 0.4, strap.y0, x + 0.4, strap.y1)
+        area = Box(strap.x1 - 0.9, strap.y0, strap.x1 - 0.1, strap.y1)
         draw.stack(1, 4, area)
         gate_stacks[key] = area
     plate_y0 = snap(max(a.cy for a in gate_stacks.values()) + 0.25 + 0.45)
@@ -787,8 +785,6 @@ def half(name):
     for bus in outs:
         draw.box("met4", bus)
     draw.box("met4", outs[0].x0, out_low, riser_x + OUTPUT_BUS, outs[0].y1)
-    info["out_riser_x"] = (riser_x, riser_x + OUTPUT_BUS)
-    info["out_low"] = out_low
 
     # binary keep-alive sink beyond the riser, its node bus under the binary plate
     count, finger = fingers(BINARY_KEEP_ALIVE["w"], BINARY_KEEP_ALIVE["finger"])
@@ -807,7 +803,7 @@ def half(name):
     # gate resistors and capacitors, binary first; the binary gate takes the upper terminal and
     # the unary gate the lower one, so that the two gate lines never cross
     x = keep_b_outer.x1 + 1.5
-    terminals, rings, outers = {}, [keep_u_ring, keep_b_ring], [keep_b_outer]
+    terminals, rings, outers = {}, [], [keep_b_outer]
     for key, res_size, cap_size in (("b", BINARY_GATE_RESISTOR, BINARY_GATE_CAP),
                                     ("u", UNARY_GATE_RESISTOR, UNARY_GATE_CAP)):
         (low, high), res_ring, res_outer = resistor(draw, x + 0.91, KEEP_ALIVE_Y, res_size)
@@ -841,7 +837,7 @@ def half(name):
 
     # supplies and keep-alive gates go down to the rails on the axis, the sinks' sources on
     # wide stubs straight from their buses
-    info["vss_stubs"] = [drop(draw, sides) for sides in rings[2:]]
+    info["vss_stubs"] = [drop(draw, sides) for sides in rings]
     info["vdda_stubs"] = [drop(draw, dn_ring)]
     info["ka_stubs"], info["sink_stubs"] = [], []
     for row, count in ((keep_u, 3), (keep_b, 1)):
@@ -873,13 +869,9 @@ def half(name):
     amp_top = max(a["box"].y1 for a in amps.values())
     info["amps"] = amps
 
-    # amplifier inputs from their nodes
-    for key, plate in (("u", plate_u), ("b", None)):
+    # amplifier inputs from their node plates
+    for key, low in (("u", plate_u.y1 - 1.0), ("b", plate_b.y0)):
         x = amps[key]["ports"]["inn"]
-        if plate is None:
-            low = plate_b.y0
-        else:
-            low = plate.y1 - 1.0
         draw.box("met3", x - TRUNK / 2, low, x + TRUNK / 2, amps[key]["box"].y0 + 0.1)
 
     # band of shared nets above the amplifiers
@@ -915,8 +907,6 @@ def half(name):
     info["top"] = top
     info["right"] = right
     info["row_end"] = row_end
-    info["switch_bus"] = switch_bus
-    info["trunks"] = trunks
     return draw, info
 
 
@@ -951,10 +941,14 @@ def shared_rows(draw, x, y_p, y_n, min_width):
     return pmos, nmos
 
 
-def decaps(draw, x, y, kind, table, min_width=0.0):
-    parts = [(name, l, finger, [supply] * (round(w / finger) + 1), [gate] * round(w / finger))
-             for name, (gate, w, l, finger) in table.items() for supply in ["vdda" if kind == "p" else "vss"]]
-    return Row(draw, x, y, kind, parts, [("vdda" if kind == "p" else "vss", 1.0)], min_width=min_width)
+def decaps(draw, x, y, kind, table):
+    """MOS decoupling capacitors side by side, source, drain and body on the supply."""
+    supply = "vdda" if kind == "p" else "vss"
+    parts = []
+    for name, (gate, width, length, finger) in table.items():
+        count = round(width / finger)
+        parts.append((name, length, finger, [supply] * (count + 1), [gate] * count))
+    return Row(draw, x, y, kind, parts, [(supply, 1.0)])
 
 
 def build():
@@ -1055,7 +1049,7 @@ def build():
         t(-top, top, [(pmos, net), (nmos, net), (2, band[net]), (2, band["-" + net])], span, name=net)
     x = t(nmos.buses["vb_tail"].y0, top, [(pmos, "vb_tail"), (nmos, "vb_tail")], span, name="vb_tail")
     labels.append((3, "vb_tail", x, top - 0.3))
-    for net, count in (("vdda", 2), ("vss", 4)):
+    for net, count in (("vdda", 3), ("vss", 4)):
         rows = [pmos, pdecap] if net == "vdda" else [nmos, ndecap]
         drops = [(row, net) for row in rows] + [(2, band[net]), (2, band["-" + net]), (2, rails[net])]
         if net == "vss":
