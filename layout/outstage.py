@@ -110,9 +110,6 @@ class Box:
     def moved(self, dx, dy):
         return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
-    def mirrored(self):
-        return Box(self.x0, -self.y1, self.x1, -self.y0)
-
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0),
                    max(self.x1, other.x1), max(self.y1, other.y1))
@@ -331,7 +328,7 @@ def ring(draw, inner, kind, well=True):
 
 
 def tap_strip(draw, strip, kind):
-    """A tap strip with met1 on it, for joining a ring's sides."""
+    """A tap strip with li and met1 over its contacts."""
     draw.box("tap", strip)
     draw.box("psdm" if kind == "p" else "nsdm", strip.grow(0.125))
     contacts = Box(strip.x0 + 0.12, strip.cy - 0.085, strip.x1 - 0.12, strip.cy + 0.085)
@@ -348,10 +345,10 @@ def tie_ring(draw, row, net, sides):
         draw.stack(1, 2, Box(sides[side].x0, bar.y0, sides[side].x1, bar.y1), pad=False)
 
 
-def drop(draw, ring_sides, side="bottom", at=1.0):
-    """A met3 line from a ring side down to the axis, where the top cell meets it with a rail."""
-    bar = ring_sides[side]
-    x = bar.x0 + at if at >= 0 else bar.x1 + at
+def drop(draw, ring_sides):
+    """A met3 line from a ring's bottom side down to the axis, where the top cell meets it with a rail."""
+    bar = ring_sides["bottom"]
+    x = bar.x0 + 1.0
     draw.stack(1, 3, Box(x - 0.2, bar.y0, x + 0.2, bar.y1))
     draw.box("met3", x - 0.2, 0, x + 0.2, bar.y1)
     return x
@@ -419,12 +416,8 @@ class Trunks:
         self.draw, self.pitch, self.placed = draw, pitch, []
 
     def free(self, x, y0, y1, width=TRUNK):
-        return all(abs(x - px) >= self.pitch + (width + pw) / 2 - TRUNK - 1e-6 or y1 < py0 - 0.4 or y0 > py1 + 0.4
-                   for px, py0, py1, pw in self.placed)
-
-    def block(self, x0, y0, x1, y1):
-        """Keep trunks off a met3 shape drawn elsewhere."""
-        self.placed.append(((x0 + x1) / 2, y0, y1, x1 - x0))
+        return all(abs(x - px) >= self.pitch + (width + pw) / 2 - TRUNK - 1e-6
+                   or y1 < py0 - 0.4 or y0 > py1 + 0.4 for px, py0, py1, pw in self.placed)
 
     def add(self, y0, y1, drops, x_range=None, x=None, name="", width=TRUNK):
         """drops is a list of (level, box), or (row, net) for a bus that may be lengthened."""
@@ -493,7 +486,8 @@ def amplifier(name, ratio, reg, inn_x):
 
     # folding branch and regulation, lvt cascodes on the substrate
     sink_count, sink_finger = fingers(size["sink"][0], AMP_FINGER["sink"], multiple=4)
-    sink_cols, sink_gates = interdigitate(sink_count, sink_count, "vss", "fold_l", "fold_r", "mirror", "mirror")
+    sink_cols, sink_gates = interdigitate(sink_count, sink_count, "vss", "fold_l", "fold_r",
+                                          "mirror", "mirror")
     n_y = pair_outer.y1 + 0.18 + well_gap + 0.41 + margin + STRAP_GAP + STRAP
     n_x = pair.box.x0
     width = max(pair.box.w, AMP_MIN_WIDTH)
@@ -553,8 +547,8 @@ def amplifier(name, ratio, reg, inn_x):
              ("top_gate_b", load_row.strap("top_b")), ("top_gate_r", load_row.strap("reg_load")),
              ("mirror", folding.strap("sink")), ("reg", folding.strap("cas_r")),
              ("fold_r", folding.strap("reg"))]
-    inner = dict(mirror=[(folding, "mirror"), (tail_row, "mirror")], reg=[(folding, "reg"), (load_row, "reg")],
-                 fold_r=[(folding, "fold_r")])
+    inner = dict(mirror=[(folding, "mirror"), (tail_row, "mirror")],
+                 reg=[(folding, "reg"), (load_row, "reg")], fold_r=[(folding, "fold_r")])
     edge = TRUNK / 2 + 0.1
     last = -1e9
     for key, strap in sorted(gates, key=lambda g: g[1].x1):
@@ -573,8 +567,8 @@ def amplifier(name, ratio, reg, inn_x):
     for net, rows in (("fold_l", (pair, folding)), ("fold_r", (pair, folding)), ("tail", (pair, tail_row)),
                       ("ptop", (cascode_row, load_row))):
         t(rows[0].buses[net].y0, rows[-1].buses[net].y1, [(row, net) for row in rows], span, name=net)
-    ports["out"] = t(folding.buses["out"].y0, top, [(folding, "out"), (tail_row, "out"), (cascode_row, "out")],
-                     span, name="out")
+    ports["out"] = t(folding.buses["out"].y0, top,
+                     [(folding, "out"), (tail_row, "out"), (cascode_row, "out")], span, name="out")
     ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top, [(folding, "vg_fixed"), (tail_row, "vg_fixed")],
                           span, name="vg_fixed")
     for i in range(4 if ratio >= 1 else 1):
@@ -808,8 +802,8 @@ def half(name):
                                     ("u", UNARY_GATE_RESISTOR, UNARY_GATE_CAP)):
         (low, high), res_ring, res_outer = resistor(draw, x + 0.91, KEEP_ALIVE_Y, res_size)
         gate, hold = (high, low) if key == "b" else (low, high)
-        cap, cap_ring, cap_outer = mos_cap(draw, res_outer.x1 + 0.5 + 0.91 + 0.4, hold.cy + 0.325, "n", "hold",
-                                           "vss", cap_size["w"], cap_size["l"], cap_size["finger"])
+        cap, cap_ring, cap_outer = mos_cap(draw, res_outer.x1 + 1.81, hold.cy + 0.325, "n", "hold", "vss",
+                                           cap_size["w"], cap_size["l"], cap_size["finger"])
         rings += [res_ring, cap_ring]
         outers += [res_outer, cap_outer]
         feet = [Box(term.x1 - 0.8, term.cy - 0.4, term.x1, term.cy + 0.4) for term in (gate, hold)]
