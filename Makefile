@@ -9,12 +9,13 @@ RTL := $(wildcard rtl/*.sv)
 VVP := build/rtl/pledac_cosim.vvp
 CORE := netlist/pledac_core.spice netlist/pledac.spice
 GDS := build/gds/outstage.gds
+MERGED := build/merged/outstage.spice
 STIMULUS := benches/harness.spice benches/core_static.spice benches/pledac_logic.spice
 BENCHES := step loop function startup calibrate rtl latch_tran
 
-.PHONY: all test pytest signoff tables sfdr tolerance rounds layout layout_png $(BENCHES)
+.PHONY: all test pytest signoff tables sfdr tolerance rounds crossings plots layout layout_png $(BENCHES)
 
-all: $(VVP) $(CORE) $(STIMULUS) $(GDS)
+all: $(VVP) $(CORE) $(STIMULUS) $(GDS) $(MERGED)
 
 # logic for d_cosim
 $(VVP): $(RTL)
@@ -35,6 +36,13 @@ layout: $(GDS)
 
 $(GDS): layout/outstage.py
 	$(PYTHON) layout/outstage.py $@
+
+# Magic's extraction with the parallel fingers merged, which the whole-converter benches simulate in
+# a third less time
+$(MERGED): $(GDS) layout/merge_fingers.py netlist/outstage.spice netlist/boost_amp.spice
+	signoff extract signoff/outstage.toml outstage
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/merge_fingers.py build/extracted/outstage.spice $@
 
 layout_png: doc/outstage_layout.png
 
@@ -62,6 +70,14 @@ tolerance: all
 # the conversion and calibration benches eight at a time, three rounds, to show that none crashes
 rounds: all
 	$(PYTHON) benches/rounds.py
+
+# step, loop, start-up and calibration at the range's crossings that no corner holds
+crossings: all
+	$(PYTHON) benches/crossings.py
+
+# the spectrum and step pictures from the last sign-off run, at tt
+plots:
+	$(PYTHON) doc/plots.py tt build/signoff/pledac
 
 # the whole sign-off, as CI runs it: every configuration, whole, even after one fails
 test: pytest signoff

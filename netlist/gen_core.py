@@ -7,8 +7,8 @@ UNARY = 31
 BINARY = 5
 TRIM_BITS = 4
 
-# Set once the output stage is drawn: its extraction then holds the inside part of each wire.
-OUTSTAGE_DRAWN = False
+# The output stage is drawn, so its extraction holds the inside part of each wire.
+OUTSTAGE_DRAWN = True
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# Crossings of the specified range that no locked corner holds
+#
+# Each run is one `signoff sim` with --at on a locked corner, in its own folder under build/crossings.
+# The calibration bench runs one mismatch sample. The script prints one line per run with the figures
+# that the rows judge and exits non-zero if a run failed or a row missed.
+
+import pathlib
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/pledac.toml"
+CROSSINGS = [
+    ("fast_hot_low", "ff_hot", "vdd=1.71"),
+    ("fast_cold_high", "ff_hot", "temp=-40"),
+    ("slow_cold_high", "ss_cold", "vdd=1.89"),
+]
+BENCHES = {
+    "step": ["node_dev_mv", "settle_ns", "node_low_v", "gate_margin_mv", "tail_headroom_mv"],
+    "loop": ["pm_deg"],
+    "startup": ["settle_us"],
+    "calibrate": ["residual_lsb"],
+}
+WORKERS = 4
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.M | re.I)
+VERDICT = re.compile(r"^\s*(PASS|FAIL|ERROR)\s+(\w+)", re.M)
+
+
+def run(crossing, corner, at, bench):
+    folder = ROOT / "build" / "crossings" / f"{crossing}_{bench}"
+    command = ["/usr/bin/time", "-f", "cpu_seconds = %U", "signoff", "sim", CONFIG, bench, "--corner", corner,
+               "--at", at, "--samples", "1", "--out", str(folder), "-j", "1"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (ROOT / "build" / "crossings" / f"{crossing}_{bench}.log").write_text(text)
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        if name in BENCHES[bench] or name == "cpu_seconds":
+            figures.setdefault(name, []).append(float(value))
+    failed = [name for verdict, name in VERDICT.findall(text) if verdict != "PASS"]
+    return crossing, bench, done.returncode, figures, failed
+
+
+def summary(values):
+    low, high = min(values), max(values)
+    return f"{low:g}" if low == high else f"{low:g} to {high:g}"
+
+
+def main():
+    jobs = [(crossing, corner, at, bench) for crossing, corner, at in CROSSINGS for bench in BENCHES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: run(*job), jobs))
+    bad = False
+    for crossing, bench, status, figures, failed in results:
+        missing = [name for name in BENCHES[bench] if name not in figures]
+        shown = ", ".join(f"{name} {summary(values)}" for name, values in figures.items())
+        print(f"{crossing} {bench}: exit {status}; {shown}"
+              + (f"; missing {', '.join(missing)}" if missing else "")
+              + (f"; not passed: {', '.join(failed)}" if failed else ""))
+        bad |= status != 0 or bool(missing) or bool(failed)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
