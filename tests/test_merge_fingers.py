@@ -30,7 +30,7 @@ def test_fingers_with_the_same_terminals_and_size_merge_and_keep_their_totals():
     assert float(values["ad"]) == pytest.approx((0.5 + 0.7) / 2)
     assert float(values["as"]) == pytest.approx(0.3)
     second = dict(field.split("=") for field in devices[1].split()[6:])
-    assert float(second["as"]) == pytest.approx(0.3) and float(second["ad"]) == pytest.approx(1200)
+    assert float(second["ad"]) == pytest.approx(0.3) and float(second["as"]) == pytest.approx(1200)
 
 
 def test_other_lines_are_copied():
