@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Crash rounds: the conversion and calibration benches started eight at a time, three rounds
+# Crash rounds: the conversion, start-up and calibration benches started eight at a time, three rounds
 #
 # Each run has its own output folder under build/rounds. A run that ngspice ends with a signal, or
 # that gives no figure, is reported; the script exits non-zero if any run did.
@@ -14,12 +14,12 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pledac.toml"
 ROUNDS = [
-    [("sfdr", "tt"), ("sfdr", "ss_cold"), ("step", "tt"), ("step", "ss_hot"), ("function", "tt"),
-     ("function", "ff_hot"), ("calibrate", "tt"), ("calibrate", "ss_cold")],
-    [("sfdr", "ss_hot"), ("sfdr", "ff_hot"), ("step", "ss_cold"), ("step", "ff_hot"), ("function", "ss_cold"),
-     ("function", "ss_hot"), ("calibrate", "ss_hot"), ("calibrate", "ff_hot")],
-    [("sfdr", "tt"), ("sfdr", "ss_hot"), ("step", "tt"), ("step", "ss_cold"), ("function", "tt"),
-     ("function", "ss_cold"), ("calibrate", "tt"), ("calibrate", "ff_hot")],
+    [("sfdr", "tt"), ("step", "tt"), ("step", "ss_hot"), ("function", "tt"), ("function", "ff_hot"),
+     ("calibrate", "tt"), ("calibrate", "ss_cold"), ("startup", "tt")],
+    [("sfdr", "ss_hot"), ("step", "ss_cold"), ("step", "ff_hot"), ("function", "ss_cold"), ("function", "ss_hot"),
+     ("calibrate", "ss_hot"), ("calibrate", "ff_hot"), ("startup", "ss_hot")],
+    [("sfdr", "ff_hot"), ("step", "tt"), ("step", "ss_cold"), ("function", "tt"), ("function", "ss_cold"),
+     ("calibrate", "tt"), ("calibrate", "ff_hot"), ("startup", "ff_hot")],
 ]
 CRASH = re.compile(r"exit code -\d+|[Ss]egmentation fault|signal \d+")
 
