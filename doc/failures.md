@@ -159,3 +159,16 @@ the deck writes the window from a new plot, where the `.csparam` values are stil
 
 **Clock wire estimate too small.** The 8 um x 8 um MIM in the core is 0.114 pF, not the 0.26 pF planned. Fix:
 12 um x 12 um.
+
+## Layout and extraction
+
+**Extraction too slow for the long benches.** Magic's extraction of the output stage holds 914 transistors,
+one per drawn finger, against about 100 in the schematic. The function bench at tt took 231 CPU seconds and
+2.1 GB on it, against 132 s on the schematic. Fix: `layout/merge_fingers.py` merges fingers with the same
+terminals, model, width and length into one instance with `m` set to their count and their mean diffusion
+geometry, which leaves 160 instances. The same run then took 152 s and 1.5 GB and gave the same code error
+(0.1596 LSB).
+
+**Binary gate resistor too short to draw.** Magic takes 0.08 um of each end of a res_high_po body for its heads
+and needs 0.35 um left (P+ poly.1a), so the 0.5 um body of the binary gate resistors fails DRC. Fix: 0.51 um
+in the schematic and the drawing.
