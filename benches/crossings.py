@@ -2,8 +2,8 @@
 # Crossings of the specified range that no locked corner holds
 #
 # Each run is one `signoff sim` with --at on a locked corner, in its own folder under build/crossings.
-# The calibration bench runs one mismatch sample. The script prints one line per run with the figures
-# that the rows judge and exits non-zero if a run failed or a row missed.
+# The calibration bench runs two mismatch samples, the fewest that signoff takes. The script prints one
+# line per run with the figures that the rows judge, and exits non-zero if a run failed or a row missed.
 
 import pathlib
 import re
@@ -26,13 +26,14 @@ BENCHES = {
 }
 WORKERS = 4
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.M | re.I)
-VERDICT = re.compile(r"^\s*(PASS|FAIL|ERROR)\s+(\w+)", re.M)
+ROW = re.compile(r"^row (\S+), (met|missed) ", re.M)
 
 
 def run(crossing, corner, at, bench):
     folder = ROOT / "build" / "crossings" / f"{crossing}_{bench}"
+    samples = ["--samples", "2"] if bench == "calibrate" else []
     command = ["/usr/bin/time", "-f", "cpu_seconds = %U", "signoff", "sim", CONFIG, bench, "--corner", corner,
-               "--at", at, "--samples", "1", "--out", str(folder), "-j", "1"]
+               "--at", at, *samples, "--out", str(folder), "-j", "1"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (ROOT / "build" / "crossings" / f"{crossing}_{bench}.log").write_text(text)
@@ -40,7 +41,8 @@ def run(crossing, corner, at, bench):
     for name, value in FIGURE.findall(text):
         if name in BENCHES[bench] or name == "cpu_seconds":
             figures.setdefault(name, []).append(float(value))
-    failed = [name for verdict, name in VERDICT.findall(text) if verdict != "PASS"]
+    rows = ROW.findall(text)
+    failed = [name for name, verdict in rows if verdict == "missed"] + ([] if rows else ["no row judged"])
     return crossing, bench, done.returncode, figures, failed
 
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # Crash rounds: the conversion, start-up and calibration benches started eight at a time, three rounds
 #
-# Each run has its own output folder under build/rounds. A run that ngspice ends with a signal, or
-# that gives no figure, is reported; the script exits non-zero if any run did.
+# Each run has its own output folder under build/rounds. A run that ngspice ends with a signal, that
+# gives no figure or that signoff refuses is reported; the script exits non-zero if any run did.
 
 import pathlib
 import re
@@ -21,20 +21,23 @@ ROUNDS = [
     [("sfdr", "ff_hot"), ("step", "tt"), ("step", "ss_cold"), ("function", "tt"), ("function", "ss_cold"),
      ("calibrate", "tt"), ("calibrate", "ff_hot"), ("startup", "ff_hot")],
 ]
+ROW = re.compile(r"^row \S+, (met|missed) ", re.M)
 CRASH = re.compile(r"exit code -\d+|[Ss]egmentation fault|signal \d+")
 
 
 def run(round_number, bench, corner):
     folder = ROOT / "build" / "rounds" / f"round{round_number}_{bench}_{corner}"
+    # signoff takes no single sample, so the calibration row runs two
+    samples = ["--samples", "2"] if bench == "calibrate" else []
     command = ["/usr/bin/time", "-f", "cpu_seconds = %U\npeak_kb = %M", "signoff", "sim", CONFIG, bench,
-               "--corner", corner, "--samples", "1", "--out", str(folder), "-j", "1"]
+               "--corner", corner, *samples, "--out", str(folder), "-j", "1"]
     started = time.time()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (ROOT / "build" / "rounds").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "rounds" / f"round{round_number}_{bench}_{corner}.log").write_text(text)
     crashed = bool(CRASH.search(text))
-    measured = "gave no value" not in text and "not measured" not in text
+    measured = bool(ROW.search(text)) and "gave no value" not in text and "not measured" not in text
     cpu = re.search(r"cpu_seconds = (\S+)", text)
     return bench, corner, done.returncode, crashed, measured, float(cpu.group(1)) if cpu else None, \
         time.time() - started
@@ -48,7 +51,8 @@ def main():
         for bench, corner, status, crashed, measured, cpu, wall in results:
             print(f"round {number} {bench} {corner}: exit {status}, crash {'yes' if crashed else 'no'}, "
                   f"figures {'yes' if measured else 'no'}, {cpu} CPU s, {wall:.0f} s wall")
-            failed |= crashed or not measured
+            # exit 1 is a missed row, which these rounds do not judge; 2 is a run that could not start
+            failed |= crashed or not measured or status not in (0, 1)
     return 1 if failed else 0
 
 
