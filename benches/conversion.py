@@ -87,11 +87,18 @@ NODES = {
     "gate_up": "xdut.gate_up",
     "gate_un": "xdut.gate_un",
     "v_cn": f"{CORE}.v_cn",
-    "top_gate": f"{CORE}.xout.top_gate",
-    "tail_gate": f"{CORE}.xout.tail_gate",
-    "tail_up": f"{CORE}.xout.xaup.tail",
+    "vb_pc": f"{CORE}.vb_pc",
     "vb_nc": f"{CORE}.vb_nc",
     "vg_fixed": f"{CORE}.vg_fixed",
+    # The layout leaves the tail gate unlabelled. Its transmission gate carries no DC current, so the
+    # tail gate sits on vb_tail.
+    "tail_gate": f"{CORE}.vb_tail",
+}
+# inside the output stage, named as in the schematic or as the extraction flattens them
+INNER = {
+    "top_gate": "top_gate",
+    "topl_gate": "topl_gate",
+    "tail_up": "xaup.tail",
 }
 SWITCHES = [f"{CORE}.sp{k}" for k in range(31)]
 
@@ -144,7 +151,7 @@ def function_figures(folder, header):
 
 
 def step_figures(folder, header):
-    wave = read_wrdata(folder / "step.data", ["time", "vdiff", "clock", "supply", *NODES, "cascode_vds"])
+    wave = read_wrdata(folder / "step.data", ["time", "vdiff", "clock", "supply", *NODES, *INNER, "cascode_vds"])
     supply = float(np.median(wave["supply"]))
     result = step.step_figures(wave, timing.t0(timing.STEP_BEFORE), supply)
     switches = read_wrdata(folder / "step_switches.data", ["time", *SWITCHES])
@@ -153,7 +160,7 @@ def step_figures(folder, header):
 
     after = wave["time"] >= result.t0
     peak = int(np.argmax(np.where(after, wave["gate_up"], -np.inf)))
-    at_peak = {name: float(wave[name][peak]) for name in NODES}
+    at_peak = {name: float(wave[name][peak]) for name in (*NODES, *INNER)}
     margins = headroom.amplifier_headroom(folder, header, supply, at_peak)
 
     print(f"swing_v = {result.swing:.4f}")
@@ -170,6 +177,14 @@ def step_figures(folder, header):
         print(f"switch{k}_ps = {instant * 1e12:.1f}")
     print(f"switch_spread_ps = {spread * 1e12:.2f}")
     print(f"switch_slope_ps = {slope * 1e12:.3f}")
+
+
+def probes(netlist):
+    """Every probed net by its key, with the output stage's inner nets found in the netlist."""
+    found = dict(NODES)
+    for key, path in INNER.items():
+        found[key] = headroom.probe_name(netlist, f"{CORE}.xout", path)
+    return found
 
 
 def simulate(name, tolerance, folder, header, netlist):
@@ -190,12 +205,13 @@ def simulate(name, tolerance, folder, header, netlist):
         (folder / "sfdr_window.data").write_text(
             f" t_start period\n {timing.t0(timing.SFDR_SETTLE):.9e} {timing.PERIOD:.9e}\n")
     elif name == "step":
-        saves += ["clk", "vdda", f"{CORE}.xcell15.top", f"{CORE}.xcell15.src", *NODES.values(), *SWITCHES]
+        nets = probes(netlist)
+        saves += ["clk", "vdda", f"{CORE}.xcell15.top", f"{CORE}.xcell15.src", *nets.values(), *SWITCHES]
         lets += ["let clock = v(clk)", "let supply = v(vdda)",
                  f"let cascode_vds = v({CORE}.xcell15.top) - v({CORE}.xcell15.src)"]
-        lets += [f"let {key} = v({net})" for key, net in NODES.items()]
+        lets += [f"let {key} = v({net})" for key, net in nets.items()]
         lets.append(wrap(["wrdata", "step_switches.data"] + SWITCHES))
-        columns += ["clock", "supply", *NODES, "cascode_vds"]
+        columns += ["clock", "supply", *nets, "cascode_vds"]
     deck = write_deck(name, codes, stop, saves, lets, columns, header, netlist, tolerance, changes)
     run_deck(deck, folder, name)
 

@@ -13,8 +13,9 @@ from .ngspice import run_deck
 from .wrdata import WaveformError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-OUTPUT_DEVICE = "xtop_r"
+OUTPUT_DEVICES = ("xpc_r", "xtop_r")
 TAIL_DEVICE = "xtail"
+TERMINALS = ("v_cn", "node_up", "gate_up", "tail_gate", "top_gate", "topl_gate", "vb_pc", "vb_nc", "vg_fixed")
 
 DECK = """PLEDAC unary boost amplifier at one instant
 .include {header}
@@ -26,18 +27,17 @@ vinn inn 0 {node_up}
 vout out 0 {gate_up}
 vtail_gate tail_gate 0 {tail_gate}
 vtop_gate top_gate 0 {top_gate}
-vnc vb_nc 0 {vb_nc}
+vtopl_gate topl_gate 0 {topl_gate}
+vpc pc_gate 0 {vb_pc}
+vnc nc_gate 0 {vb_nc}
 vfixed vg_fixed 0 {vg_fixed}
 ven en 0 {supply}
 ven_b en_b 0 0
-xamp inp inn out tail_gate top_gate vb_nc vg_fixed en en_b vdda 0 boost_amp {parameters}
+xamp inp inn out tail_gate top_gate topl_gate pc_gate nc_gate vg_fixed en en_b vdda 0 boost_amp {parameters}
 
 .control
 op
-let output_vdsat = abs(@m.xamp.{output}.msky130_fd_pr__pfet_01v8[vdsat])
-let tail_vdsat = abs(@m.xamp.{tail}.msky130_fd_pr__pfet_01v8[vdsat])
-echo "output_vdsat = $&output_vdsat"
-echo "tail_vdsat = $&tail_vdsat"
+{lets}
 .endc
 .end
 """
@@ -58,17 +58,115 @@ def unary_parameters(outstage=ROOT / "netlist" / "outstage.spice"):
     return found.group(1).strip()
 
 
-def amplifier_headroom(folder, header, supply, voltages):
-    """Ceiling of the unary gate (supply less the output device's V_DSAT) and the tail's V_SD - V_DSAT."""
-    deck = DECK.format(header=header, root=ROOT, supply=supply, parameters=unary_parameters(),
-                       output=OUTPUT_DEVICE, tail=TAIL_DEVICE,
-                       **{name: voltages[name] for name in ("v_cn", "node_up", "gate_up", "tail_gate", "top_gate",
-                                                            "vb_nc", "vg_fixed")})
-    text = run_deck(deck, folder, "headroom")
+def saturation_lets():
+    lets = []
+    for device in (*OUTPUT_DEVICES, TAIL_DEVICE):
+        lets.append(f"let {device}_vdsat = abs(@m.xamp.{device}.msky130_fd_pr__pfet_01v8[vdsat])")
+        lets.append(f'echo "{device}_vdsat = $&{device}_vdsat"')
+    return "\n".join(lets)
+
+
+def read_vdsat(text):
     values = {}
-    for name in ("output_vdsat", "tail_vdsat"):
-        found = re.search(rf"^{name} = (\S+)\s*$", text, re.M)
+    for device in (*OUTPUT_DEVICES, TAIL_DEVICE):
+        found = re.search(rf"^{device}_vdsat = (\S+)\s*$", text, re.M)
         if not found:
-            raise WaveformError(f"the amplifier's operating point printed no {name}")
-        values[name] = float(found.group(1))
-    return Headroom(supply - values["output_vdsat"], supply - voltages["tail_up"] - values["tail_vdsat"])
+            raise WaveformError(f"the amplifier's operating point printed no V_DSAT of {device}")
+        value = float(found.group(1))
+        if not 0 < value < 1:
+            raise WaveformError(f"V_DSAT of {device} is {value:.4g} V, so the operating point is not valid")
+        values[device] = value
+    return values
+
+
+def margins(supply, tail, vdsat):
+    """Ceiling of the unary gate, where both devices of the cascoded top reach V_DSAT, and the tail's
+    V_SD - V_DSAT."""
+    ceiling = supply - sum(vdsat[device] for device in OUTPUT_DEVICES)
+    return Headroom(ceiling, supply - tail - vdsat[TAIL_DEVICE])
+
+
+def amplifier_headroom(folder, header, supply, voltages):
+    missing = [name for name in (*TERMINALS, "tail_up") if name not in voltages]
+    if missing:
+        raise WaveformError(f"no voltage for {', '.join(missing)}")
+    deck = DECK.format(header=header, root=ROOT, supply=supply, parameters=unary_parameters(),
+                       lets=saturation_lets(), **{name: voltages[name] for name in TERMINALS})
+    vdsat = read_vdsat(run_deck(deck, folder, "headroom"))
+    return margins(supply, voltages["tail_up"], vdsat)
+
+
+# probe names in a schematic or an extracted output stage
+
+def _logical_lines(path, seen=None):
+    """Lines of a netlist with continuations joined, following .include."""
+    path = pathlib.Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise WaveformError(f"cannot read the netlist {path}: {problem}") from None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    joined = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".include" and len(words) > 1:
+            joined += _logical_lines(path.parent / words[1].strip("'\""), seen)
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(path):
+    """Ports, nets and instances of each subcircuit in a netlist, by lower-case name."""
+    found, current = {}, None
+    for line in _logical_lines(path):
+        words = [word.lower() for word in line.split()]
+        if words[0] == ".subckt" and len(words) > 1:
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = {"ports": ports, "nets": set(ports), "instances": {}}
+            found[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            nodes = [word for word in words[1:] if "=" not in word and word != "params:"]
+            if words[0].startswith("x") and nodes:
+                current["instances"][words[0]] = nodes[-1]
+                current["nets"].update(nodes[:-1])
+            else:
+                current["nets"].update(nodes)
+    return found
+
+
+def probe_name(netlist, prefix, path, cell="outstage"):
+    """Full name of the net at PATH inside CELL, instantiated at PREFIX, in the simulated netlist.
+
+    A schematic keeps the hierarchy (prefix.xaup.tail); an extraction is flat and joins the path with
+    underscores (prefix.xaup_tail).
+    """
+    cells = subcircuits(netlist)
+    if cell not in cells:
+        raise WaveformError(f"{netlist} holds no subcircuit {cell}")
+    *instances, net = path.lower().split(".")
+    current = cells[cell]
+    for instance in instances:
+        child = current["instances"].get(instance)
+        if child not in cells:
+            current = None
+            break
+        current = cells[child]
+    if current is not None and net in current["nets"]:
+        return f"{prefix}.{path}"
+    flat = path.replace(".", "_")
+    if flat.lower() in cells[cell]["nets"]:
+        return f"{prefix}.{flat}"
+    raise WaveformError(f"{netlist}: {cell} holds neither {path} nor {flat}, so the probe has no net")

@@ -145,3 +145,73 @@ def test_unary_parameters_need_the_instance(tmp_path):
     netlist.write_text("* stage\nxabp a b c boost_amp ratio=0.15\n")
     with pytest.raises(WaveformError):
         headroom.unary_parameters(netlist)
+
+
+# amplifier headroom
+
+def test_ceiling_takes_both_output_devices():
+    vdsat = {"xpc_r": 0.11, "xtop_r": 0.09, "xtail": 0.1}
+    result = headroom.margins(1.8, 1.55, vdsat)
+    assert result.ceiling == pytest.approx(1.6)
+    assert result.tail_headroom == pytest.approx(0.15)
+    doubled = headroom.margins(1.8, 1.55, {**vdsat, "xtop_r": 0.18})
+    assert doubled.ceiling == pytest.approx(1.51)
+
+
+def test_replica_deck_wires_every_port_of_the_amplifier():
+    ports = headroom.subcircuits(headroom.ROOT / "netlist" / "boost_amp.spice")["boost_amp"]["ports"]
+    line = next(line for line in headroom.DECK.splitlines() if line.startswith("xamp "))
+    assert line.split()[1:-2] == [{"vss": "0"}.get(port, port) for port in ports]
+    assert "@m.xamp.xpc_r." in headroom.saturation_lets() and "@m.xamp.xtop_r." in headroom.saturation_lets()
+
+
+def test_vdsat_read_from_the_log():
+    text = "xpc_r_vdsat = 0.105\nxtop_r_vdsat = 0.0921\nxtail_vdsat = 1.01e-01\n"
+    assert headroom.read_vdsat(text) == {"xpc_r": 0.105, "xtop_r": 0.0921, "xtail": 0.101}
+
+
+@pytest.mark.parametrize("text", ["", "xpc_r_vdsat = 0.105\nxtail_vdsat = 0.1\n",
+                                  "xpc_r_vdsat = 0.1\nxtop_r_vdsat = 0\nxtail_vdsat = 0.1\n",
+                                  "xpc_r_vdsat = 0.1\nxtop_r_vdsat = nan\nxtail_vdsat = 0.1\n"])
+def test_vdsat_missing_or_invalid(text):
+    with pytest.raises(WaveformError):
+        headroom.read_vdsat(text)
+
+
+def test_headroom_needs_every_terminal(tmp_path):
+    with pytest.raises(WaveformError):
+        headroom.amplifier_headroom(tmp_path, "header.spice", 1.8, {"v_cn": 0.6, "gate_up": 1.4})
+
+
+# probe names
+
+AMPLIFIER = ".subckt boost_amp inp inn out vdda vss params: ratio=1\nxtail tail inp vdda vdda pfet w=1\n.ends\n"
+
+
+def test_probe_in_the_schematic(tmp_path):
+    (tmp_path / "amp.spice").write_text(AMPLIFIER)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".include amp.spice\n.subckt outstage u_p top_gate vdda vss\n"
+                       "xaup v_cn u_p amp_up vdda vss\n+ boost_amp ratio=1\n.ends outstage\n")
+    assert headroom.probe_name(netlist, "xdut.xcore.xout", "xaup.tail") == "xdut.xcore.xout.xaup.tail"
+    assert headroom.probe_name(netlist, "xdut.xcore.xout", "top_gate") == "xdut.xcore.xout.top_gate"
+
+
+def test_probe_in_an_extraction(tmp_path):
+    netlist = tmp_path / "outstage.spice"
+    netlist.write_text(".subckt outstage u_p top_gate vdda vss\n"
+                       "X0 xaup_tail xaup_tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5\n.ends\n")
+    assert headroom.probe_name(netlist, "xdut.xcore.xout", "xaup.tail") == "xdut.xcore.xout.xaup_tail"
+
+
+def test_probe_missing_in_both_forms(tmp_path):
+    netlist = tmp_path / "outstage.spice"
+    netlist.write_text(AMPLIFIER + ".subckt outstage u_p vdda vss\nxaup a u_p c vdda vss boost_amp\n.ends\n")
+    with pytest.raises(WaveformError, match="neither"):
+        headroom.probe_name(netlist, "xout", "xaup.ptop")
+    with pytest.raises(WaveformError, match="neither"):
+        headroom.probe_name(netlist, "xout", "top_gate")
+    with pytest.raises(WaveformError, match="no subcircuit"):
+        headroom.probe_name(netlist, "xout", "xaup.tail", cell="bias")
+    with pytest.raises(WaveformError):
+        headroom.probe_name(tmp_path / "absent.spice", "xout", "xaup.tail")
