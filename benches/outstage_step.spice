@@ -119,6 +119,11 @@ xjun u_n vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=68
 xjbp b_p vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=28
 xjbn b_n vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=28
 
+* sense copy of the amplifiers' output branch at 1/100, for the gate ceiling
+* top_gate is labelled in the drawn stage, so the copy also finds it in an extraction.
+xsense_top sense_ptop xout.top_gate vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsense_pc vss vb_pc sense_ptop vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
 * load, 50 ohm and 2 pF per side to the supply
 rloadp vdda outp 50
 cloadp vdda outp 2p
@@ -127,11 +132,12 @@ cloadn vdda outn 2p
 
 .control
 set num_threads=1
-* Only the figures' vectors are kept. The cell cascodes are outside the output stage, and the
-* amplifier's ceiling and tail come from the bias block's replicas of its output cascode and
-* tail, so every probe also exists when the output stage is an extracted netlist.
+* Only the figures' vectors are kept. The cell cascodes are outside the output stage, the
+* amplifier's ceiling comes from the sense copy and its tail from the bias block's replica, so
+* every probe also exists when the output stage is an extracted netlist.
 save v(clk) v(u_p) v(u_n) v(b_p) v(b_n) v(outp) v(outn) v(gate_up) v(gate_un) v(v_cn)
-+ v(xbias.pc_src) v(xbias.tr_s) @m.xbias.xpcd.msky130_fd_pr__pfet_01v8[vdsat]
++ v(xbias.tr_s) @m.xsense_top.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xsense_pc.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xbias.xtrt.msky130_fd_pr__pfet_01v8[vdsat] @m.xcell0.xcas.msky130_fd_pr__nfet_01v8[vds]
 + @m.xcell0.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcell1.xcas.msky130_fd_pr__nfet_01v8[vds]
 + @m.xcell1.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcell2.xcas.msky130_fd_pr__nfet_01v8[vds]
@@ -194,14 +200,15 @@ foreach node u_p u_n b_p b_n
 end
 
 * unary cascode gate against the amplifier's ceiling
-* The ceiling is the output cascode's source less its V_DSAT, from the replica that sets vb_pc.
+* The ceiling is vdda less the V_DSAT of both devices of the cascoded top.
 meas tran gate_up_peak max v(gate_up) from=$&t_before to=$&t_end
 meas tran gate_un_peak max v(gate_un) from=$&t_before to=$&t_end
 let gate_peak_v = gate_up_peak
 if gate_un_peak > gate_peak_v
   let gate_peak_v = gate_un_peak
 end
-let ceiling = v(xbias.pc_src) - @m.xbias.xpcd.msky130_fd_pr__pfet_01v8[vdsat]
+let top_vdsat = abs(@m.xsense_top.msky130_fd_pr__pfet_01v8[vdsat])
+let ceiling = supply - top_vdsat - abs(@m.xsense_pc.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran amp_ceiling_v find ceiling at=$&t0
 let gate_margin_mv = 1000 * (amp_ceiling_v - gate_peak_v)
 
