@@ -29,6 +29,11 @@ FINGER = 10
 UNARY_AMP = dict(ratio=1, reg=1)
 BINARY_AMP = dict(ratio=0.2, reg=0.3)
 AMP_MIN_WIDTH = 22
+# DC lines of the unary amplifier at ff_hot, where its tail is largest (1.28 mA in all). The
+# trunks to the band are 0.4 um, four per supply, 0.80 mA/um.
+AMP_TAIL_BUS = 0.8     # met2 tail buses and met3 trunk, 0.61 mA, 0.76 mA/um
+AMP_VDDA_BUS = 1.0     # met2 under the tail and left source, 0.91 mA, 0.91 mA/um
+AMP_VSS_BUS = 1.4      # met2 under both sinks and the regulation, 1.28 mA, 0.91 mA/um
 
 # enable, tail gate, top source gates and decoupling
 SHARED = dict(enb_p=(0.84, 0.15), enb_n=(0.42, 0.15), en_p=(0.84, 0.15), en_n=(0.42, 0.15),
@@ -41,22 +46,19 @@ DECAP_P = dict(dcn=("v_cn", 20, 12, 20), dpc=("vb_pc", 10, 6, 10), dtg=("tail_ga
 DECAP_N = dict(dnc=("vb_nc", 10, 6, 10))
 SHARED_MIN_WIDTH = 24
 
-# Electromigration: every full-scale path carries at most 1 mA per um of metal width. A unary
-# node carries 4.875 mA (31 cells of 125 uA and the 1 mA keep-alive) and an output 5.25 mA
-# with the binary node's 0.37 mA. NODE_BUS of met3 over the switch row and of met2 in the
-# sink and cascode gives 0.87 mA/um, the 5.375 um met3 plate over the cascode's source bus
-# 0.91 mA/um, and OUTPUT_BUS of met2, met3 and met4 0.94 mA/um. The unary cascode's 0.5 um
-# columns carry 0.43 um met1 strips with 0.33 mA each (0.76 mA/um).
-NODE_BUS = 5.6
-OUTPUT_BUS = 5.6
-CASCODE_COLUMN = 0.5
-# The supplies are held to the same density. The unary sink's 1 mA leaves on three SINK_STUB
-# lines of met3 (0.42 mA/um) to a 4.8 um met4 vss rail on the axis that takes 2.5 mA, and the
-# shared column carries the 5.5 mA of vss on four SUPPLY_TRUNK lines and the 3 mA of vdda on
-# three. Each unary amplifier's 1.2 mA leaves it on four trunks per supply.
-SINK_STUB = 0.8
-SUPPLY_TRUNK = 1.4
-VSS_RAIL = 2.4
+# Electromigration: every line that carries DC current at full scale is at least 1 um wide per
+# mA, counted on one metal alone. A unary node takes 31 cells of 125 uA and the 1 mA keep-alive,
+# 4.875 mA, and its output 5.25 mA with the binary node's 0.37 mA.
+CELL_CURRENT = 0.125
+SWITCH_BUS_DENSITY = 0.9   # met3 over the switch row grows with the cells it has taken, to 4.31 um
+JOG = 4.4                  # met3 down to the plate, 3.875 mA, 0.88 mA/um
+NODE_BUS = 5.6             # met2 node buses of sink and cascode, 4.875 mA, 0.87 mA/um
+OUTPUT_BUS = 5.6           # met2, met3 and met4 output lines and riser, 5.25 mA, 0.94 mA/um
+CASCODE_COLUMN = 0.5       # 0.43 um met1 strips, two fingers or 0.33 mA each, 0.76 mA/um
+SINK_STUB = 0.8            # three met3 stubs per unary sink, 1 mA, 0.42 mA/um
+VSS_RAIL = 2.4             # met4 rail on the axis, 4.8 um, both halves' sinks, 2.5 mA, 0.52 mA/um
+BAND_SUPPLY = 2.0          # met2 over the amplifiers of one half, 1.54 mA, 0.77 mA/um
+SUPPLY_TRUNK = 1.4         # met3, five on vss (5.6 mA, 0.80 mA/um) and three on vdda (3.1 mA, 0.74 mA/um)
 
 UNARY = 31
 SWITCH_PITCH = SWITCH["w"] / SWITCH["fingers"] + 1.0
@@ -480,7 +482,7 @@ def amplifier(name, ratio, reg, inn_x):
     cols, gates = interdigitate(count, count, "tail", "fold_r", "fold_l", "inn", "inp")
     pair_y = margin + 0.41 + 0.18 + 0.34 + STRAP + margin
     pair = Row(draw, margin + 0.41 + 0.18 + 0.3, pair_y, "p",
-               [("pair", size["pair"][1], finger, cols, gates)], ["tail", "fold_l", "fold_r"],
+               [("pair", size["pair"][1], finger, cols, gates)], [("tail", AMP_TAIL_BUS), "fold_l", "fold_r"],
                min_width=AMP_MIN_WIDTH)
     pair_ring, pair_outer = ring(draw, pair.box.grow(margin), "n")
 
@@ -499,7 +501,7 @@ def amplifier(name, ratio, reg, inn_x):
         device("reg", "vss", "reg", "fold_r", kind="nlvt"),
         fixed("off_r", ["reg", "vss"], "en_b"),
         fixed("fix_n", ["out", "vg_fixed"], "en_b"),
-    ], ["mirror", "fold_l", "vss", "fold_r", "out", "reg", "vg_fixed"], min_width=width)
+    ], ["mirror", "fold_l", ("vss", AMP_VSS_BUS), "fold_r", "out", "reg", "vg_fixed"], min_width=width)
     n_ring, n_outer = ring(draw, folding.box.grow(margin), "p")
 
     # sources in one well on vdda; the top source is split over two rows
@@ -510,7 +512,7 @@ def amplifier(name, ratio, reg, inn_x):
         device("tail", "vdda", "tail", "tail_gate"),
         fixed("fix_p", ["out", "vg_fixed"], "en"),
         device("top_left", "vdda", "mirror", "topl_gate"),
-    ], ["tail", "vdda", "mirror", "out", "vg_fixed"], min_width=width)
+    ], [("tail", AMP_TAIL_BUS), ("vdda", AMP_VDDA_BUS), "mirror", "out", "vg_fixed"], min_width=width)
     width = max(width, tail_row.box.w)
     cascode_row = Row(draw, n_x, tail_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
         top_half, device("out_cascode", "ptop", "out", "pc_gate"),
@@ -566,7 +568,8 @@ def amplifier(name, ratio, reg, inn_x):
     span = (pair_outer.x0 + 0.6, max(pair_outer.x1, n_outer.x1, p_outer.x1) - 0.6)
     for net, rows in (("fold_l", (pair, folding)), ("fold_r", (pair, folding)), ("tail", (pair, tail_row)),
                       ("ptop", (cascode_row, load_row))):
-        t(rows[0].buses[net].y0, rows[-1].buses[net].y1, [(row, net) for row in rows], span, name=net)
+        t(rows[0].buses[net].y0, rows[-1].buses[net].y1, [(row, net) for row in rows], span, name=net,
+          width=AMP_TAIL_BUS if net == "tail" else TRUNK)
     ports["out"] = t(folding.buses["out"].y0, top,
                      [(folding, "out"), (tail_row, "out"), (cascode_row, "out")], span, name="out")
     ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top, [(folding, "vg_fixed"), (tail_row, "vg_fixed")],
@@ -726,12 +729,15 @@ def half(name):
         switch_half(draw, pair_x(k), k in (-1, UNARY), strip)
     tap_strip(draw, strip, "p")
     info["tap_strip"] = strip
-    switch_bus = draw.box("met3", pair_x(0), SWITCH_BUS_Y, row_end + 0.5 + NODE_BUS, SWITCH_BUS_Y + NODE_BUS)
     jog_x = row_end + 0.5
+    for k in range(UNARY):
+        height = max(0.5, math.ceil((k + 1) * CELL_CURRENT / SWITCH_BUS_DENSITY / GRID) * GRID)
+        end = pair_x(k + 1) if k < UNARY - 1 else jog_x + JOG
+        switch_bus = draw.box("met3", pair_x(k), SWITCH_BUS_Y, end, SWITCH_BUS_Y + height)
 
     # unary keep-alive sink, its node bus level with the cascode's
     count, finger = fingers(UNARY_KEEP_ALIVE["w"], UNARY_KEEP_ALIVE["finger"])
-    keep_u = Row(draw, jog_x + NODE_BUS + 0.5 + 0.91, KEEP_ALIVE_Y, "n",
+    keep_u = Row(draw, jog_x + JOG + 0.5 + 0.91, KEEP_ALIVE_Y, "n",
                  [("ka", UNARY_KEEP_ALIVE["l"], finger, *alternate(count, "vss", "node", "vb_ka"))],
                  [("vss", 3.2), ("node", NODE_BUS)], bus_space=0.4, bus_start=0.1)
     keep_u_ring, keep_u_outer = ring(draw, keep_u.box.grow(0.5), "p")
@@ -761,7 +767,7 @@ def half(name):
     # node plates on met3, the unary one running back to the switch row's bus
     node_u = cas_u.buses["node"]
     plate_u = draw.box("met3", jog_x, plate_y0, node_u.x1, node_u.y1)
-    draw.box("met3", jog_x, switch_bus.y0, jog_x + NODE_BUS, node_u.y1)
+    draw.box("met3", jog_x, switch_bus.y0, jog_x + JOG, node_u.y1)
     for bus in (node_u, keep_u.buses["node"]):
         draw.cuts("via2", Box(bus.x0, plate_y0, bus.x1, bus.y1), 0.2, 0.2, 0.1, 0.1)
     info["node_u"] = plate_u
@@ -874,7 +880,7 @@ def half(name):
     y = amp_top + 0.6
     band = {}
     for net in BAND:
-        height = 2.0 if net in ("vdda", "vss") else 0.4
+        height = BAND_SUPPLY if net in ("vdda", "vss") else 0.4
         band[net] = draw.box("met2", band_x0, y, right, y + height)
         y += height + 0.3
     top = y + 0.3
@@ -979,7 +985,7 @@ def build():
                        (2, f"sn{k}", gate, -top + 0.2)]
 
     # rails on the axis
-    x0 = info["row_end"] + 0.5 + NODE_BUS + 0.5
+    x0 = info["row_end"] + 0.5 + JOG + 0.5
     x_col = info["right"] + 1.0
     rails = dict(vb_ka=(0.35, 0.75), vss=(-0.2, 0.2), vdda=(-0.75, -0.35))
     for net, xs in (("vss", info["vss_stubs"]), ("vdda", info["vdda_stubs"]), ("vb_ka", info["ka_stubs"])):
@@ -1043,7 +1049,7 @@ def build():
         t(-top, top, [(pmos, net), (nmos, net), (2, band[net]), (2, band["-" + net])], span, name=net)
     x = t(nmos.buses["vb_tail"].y0, top, [(pmos, "vb_tail"), (nmos, "vb_tail")], span, name="vb_tail")
     labels.append((3, "vb_tail", x, top - 0.3))
-    for net, count in (("vdda", 3), ("vss", 4)):
+    for net, count in (("vdda", 3), ("vss", 5)):
         rows = [pmos, pdecap] if net == "vdda" else [nmos, ndecap]
         drops = [(row, net) for row in rows] + [(2, band[net]), (2, band["-" + net]), (2, rails[net])]
         if net == "vss":
@@ -1072,7 +1078,7 @@ def build():
             labels.append((4, f"hold_{key}{side}", hold.cx, sign * hold.cy))
             bar = amps[key]["tail"]
             labels.append((2, f"xa{key}{side}/tail", bar.x0 + 0.3, sign * bar.cy))
-    for net in ("top_gate", "topl_gate"):
+    for net in ("tail_gate", "top_gate", "topl_gate"):
         bar = info["band"][net]
         labels.append((2, net, bar.x0 + 0.3, bar.cy))
     for level, text, x, y in labels:
