@@ -13,13 +13,15 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pledac.toml"
+# An SFDR run takes as long as three rounds without one, so only the first round starts one. The sign-off
+# run starts the four SFDR runs together with the rest.
 ROUNDS = [
     [("sfdr", "tt"), ("step", "tt"), ("step", "ss_hot"), ("function", "tt"), ("function", "ff_hot"),
      ("calibrate", "tt"), ("calibrate", "ss_cold"), ("startup", "tt")],
-    [("sfdr", "ss_hot"), ("step", "ss_cold"), ("step", "ff_hot"), ("function", "ss_cold"), ("function", "ss_hot"),
-     ("calibrate", "ss_hot"), ("calibrate", "ff_hot"), ("startup", "ss_hot")],
-    [("sfdr", "ff_hot"), ("step", "tt"), ("step", "ss_cold"), ("function", "tt"), ("function", "ss_cold"),
-     ("calibrate", "tt"), ("calibrate", "ff_hot"), ("startup", "ff_hot")],
+    [("step", "ss_cold"), ("step", "ff_hot"), ("function", "ss_cold"), ("function", "ss_hot"),
+     ("calibrate", "ss_hot"), ("calibrate", "ff_hot"), ("startup", "ss_hot"), ("startup", "ss_cold")],
+    [("step", "tt"), ("step", "ss_cold"), ("function", "tt"), ("function", "ss_cold"), ("calibrate", "tt"),
+     ("calibrate", "ff_hot"), ("startup", "ff_hot"), ("startup", "tt")],
 ]
 ROW = re.compile(r"^row \S+, (met|missed) ", re.M)
 CRASH = re.compile(r"exit code -\d+|[Ss]egmentation fault|signal \d+")
