@@ -16,8 +16,8 @@ UNARY_GATE_CAP = dict(w=12, l=4, finger=6)
 BINARY_GATE_CAP = dict(w=2.9, l=4, finger=2.9)
 UNARY_GATE_RESISTOR = dict(w=5.73, l=1.3)
 # Magic takes 0.08 um of each end of a res_high_po body for its heads and wants 0.35 um left
-# (P+ poly.1a), so it flags this 0.5 um body. 0.51 um passes, once the schematic has it.
-BINARY_GATE_RESISTOR = dict(w=0.69, l=0.5)
+# (P+ poly.1a), so a 0.5 um body fails and 0.51 um passes.
+BINARY_GATE_RESISTOR = dict(w=0.69, l=0.51)
 
 # boost_amp: (width, length) at ratio 1, or at reg 1 for the regulation stage
 AMP = dict(tail=(500, 0.5), pair=(250, 0.15), sink=(36, 0.18), cascode=(50, 0.25),

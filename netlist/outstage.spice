@@ -96,8 +96,8 @@ xcgun vss hold_un vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24
 * The binary amplifiers are the unary one at 0.2 scale. Their capacitor is a little over 0.2 of
 * the unary one, because the small cascode adds less Miller capacitance to its gate. At 0.15
 * scale the 7.5 um lvt folding cascodes stalled the transient at ss_hot.
-xrgbp gate_bp hold_bp vss sky130_fd_pr__res_high_po_0p69 l=0.5
-xrgbn gate_bn hold_bn vss sky130_fd_pr__res_high_po_0p69 l=0.5
+xrgbp gate_bp hold_bp vss sky130_fd_pr__res_high_po_0p69 l=0.51
+xrgbn gate_bn hold_bn vss sky130_fd_pr__res_high_po_0p69 l=0.51
 xcgbp vss hold_bp vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=4 ad=0.841 as=0.841 pd=6.38 ps=6.38
 xcgbn vss hold_bn vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=4 ad=0.841 as=0.841 pd=6.38 ps=6.38
 
