@@ -114,10 +114,10 @@ xout cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 
 + sn20 sn21 sn22 sn23 sn24 sn25 sn26 sn27 sn28 sn29 sn30 b_p b_n u_p u_n outp outn gate_up gate_un
 + gate_bp gate_bn gate_up gate_un gate_bp gate_bn v_cn vb_tail vb_pc vb_nc vb_ns vb_ka vg_fixed
 + boost_en vdda vss outstage
-xjup u_p vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=68
-xjun u_n vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=68
-xjbp b_p vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=28
-xjbn b_n vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=48 perim=28
+xjup u_p vdda pwell_junction area=334.7 perim=74.7
+xjun u_n vdda pwell_junction area=334.7 perim=74.7
+xjbp b_p vdda pwell_junction area=63.0 perim=35.6
+xjbn b_n vdda pwell_junction area=63.0 perim=35.6
 
 * sense copy of the amplifiers' output branch at 1/100, for the gate ceiling
 * top_gate is labelled in the drawn stage, so the copy also finds it in an extraction.

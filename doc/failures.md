@@ -137,12 +137,25 @@ defined, and clk starts 20 ns in.
 its channel charge at every trial step moved vb_src by several mV, which had not settled at the strobe 80 ns
 later. Searches ended one or two codes high. Fix: an idle branch is steered to vdda instead of cut.
 
-**Searches that end high.** With the trim kick removed, the searches at tt still end 0.3 LSB high in the
-three mismatch samples, and one ends two codes above the best code by operating point, so the calibration
-row gives no value there. The comparator's resistors and regeneration latch were enlarged four times in area
-on the first guess of random offset, with no change, so the error is systematic. Open: the next suspects are
-the unequal kickback of the StrongARM onto the two buses, whose capacitances differ, and the cell's current
-between the bus voltage and the operating point.
+**Searches that end high.** With the trim kick removed, the searches at tt still ended 0.3 LSB high in the
+three mismatch samples, and one ended two codes above the best code by operating point, so the calibration
+row gave no value there. The comparator's resistors and regeneration latch were enlarged four times in area
+on the first guess of random offset, with no change, so the error was systematic. Fix: the REF bus is loaded
+like the CAL bus with thirty idle select drains, which brings the comparator's systematic offset on the real
+buses to 0.022 LSB or less at every corner, and the two bench faults below were removed. All twelve
+searches then end within 0.17 LSB.
+
+**Time reversal in the co-simulated logic.** Every calibrate run stopped with "time reversal in Icarus Shim
+VPI" at 1 ns and 2 ns. The logic drives each output high for its first nanosecond and low for the next, ngspice
+stepped past those instants, d_cosim cut the step back, and when the retry failed ngspice fell behind Icarus.
+Fix: `rst_n` has PWL corners at 1 ns and 2 ns, so a time point lands on each.
+
+**No value from a good search.** The same start-up flush raised `cal_sel0` in the first nanosecond, and the
+analysis took it as the search window, with one strobe in place of four. Fix: the record starts at reset
+release. The searches then land on the best code or one next to it at every corner and sample.
+
+**A broken validity rule read as a crash.** A search that broke a validity rule ended the bench with exit 1,
+which signoff counts as a crash, not a caught fault. Fix: the bench exits 0, prints no residual and says why.
 
 **Steps of 10 ps through quiet periods.** ngspice limits the step to the print step unless a largest step is
 given, so `tran 10p` forced 4,000 points on 40 ns of a static circuit, and with a 100 ps print step the
