@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it and who worked
 concrete cases through it by hand (headroom, range, stability, start-up, sequences and run time).
 Each finding below was fixed in the plan before the blocks were drawn up, and each has the test
-or run that covers it. Findings R11 to R13 come from a second reading of the plan. Where the
-covering run is not built yet, the row says so and the item stands in ``signoff/pending``.
+or run that covers it. Findings R11 to R13 come from a second reading of the plan, and R14 to
+R21 from a review of the first whole converter (netlists, benches, waveforms and one clean-clone
+CI run). Where the covering run is not built yet, or shows the row unmet, the row says so and the
+item stands in ``signoff/pending``. Figures named "rounds" come from the crash rounds
+(``make rounds``) on the extracted output stage.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +66,8 @@ covering run is not built yet, the row says so and the item stands in ``signoff/
      - A 10 ps linear skew along the code order alone gives 60.5 dB.
      - serious
      - Systematic gradient at most 4 ps, thermometer outputs in centroid order, clock from the centre.
-     - step bench prints the 31 switching instants and their spread. sfdr with the extracted stage
-       is pending until the stage is drawn.
+     - step bench prints the 31 switching instants and their spread (R14). sfdr runs on the
+       extracted stage and misses there for the node ring (pending).
    * - R9
      - SFDR budget without margin, and a window-dependent figure.
      - serious
@@ -104,3 +107,71 @@ covering run is not built yet, the row says so and the item stands in ``signoff/
        unless the output current ends within 1% of it.
      - startup bench at every corner. ``tests/test_figures.py``: nodes that track a low V_CN give
        no value.
+   * - R14
+     - Clock skew followed the code order: the clock row was one lumped node, so the step bench
+       saw 0.1 ps of spread where a few hundred um of wire give several ps.
+     - serious
+     - Clock to the 36 latches through a balanced tree (4 x 162, 3 x 36 and 3 x 12 um of
+       second metal, one R and C per segment, ``pledac/floorplan.py``), thermometer outputs in
+       centroid order.
+     - step bench at every corner prints the 31 switching instants, their spread and their
+       slope against the thermometer index: 0.79 to 1.27 ps of spread and at most 0.002 ps per
+       index (rounds, extracted stage), against 4 ps.
+   * - R15
+     - No load on the ``cs``, ``sp``/``sn`` and ``bdp``/``bdn`` wires, and a latch driver sized
+       for a load it never saw.
+     - serious
+     - Floorplan estimates at 0.2 fF/um on those nets. The part inside the output stage is
+       dropped now that the stage is drawn, and its extraction holds it.
+     - sfdr, step and function run with the estimates. The ``latch_tran`` bench prints the
+       switch pair's crossing level on that load: 1.55 V at tt, skew 12 ps, setup 1.65 ns,
+       hold 0.38 ns (schematic, before the stage was drawn).
+   * - R16
+     - Comparator kickback on unequal CAL and REF buses, which fitted searches ending high.
+     - serious
+     - REF loaded with thirty idle select drains like CAL. The random offset (3 sigma of 0.10
+       LSB over ten tt samples against 0.2 LSB) left the CAL/REF swap unneeded.
+     - ``comparator`` bench on the real bus loads at every corner: systematic offset -0.009
+       (tt), 0.003 (ss_cold), -0.002 (ss_hot) and -0.022 LSB (ff_hot), schematic.
+       ``calibrate`` at every corner and sample: every residual 0.12 LSB or less (rounds).
+   * - R17
+     - Amplifier tail headroom at ss_cold unproven, and the gate margin taken from a deck fixed
+       at tt with the gate's final value.
+     - serious
+     - Tail sized for V_DSAT near 0.1 V, cascoded amplifier top, and the ceiling taken from both
+       top devices.
+     - Whole-converter step at every corner prints the peak cascode gate against vdda less the
+       V_DSAT of both output devices at the same instant, the tail's V_SD - V_DSAT and V_CN
+       (schematic: gate margin 56 to 391 mV, tail 129 to 571 mV, every corner).
+   * - R18
+     - The isolated p-well's junction to deep n-well was in no netlist.
+     - serious
+     - ``netlist/pwell_junction.spice`` (linear capacitors from the kit's junction parameters,
+       within 1% of the kit's diode at four corners, since the diode stalled the transients),
+       sized from the drawn wells (334.7 um2 and 74.7 um per unary well, 63.0 um2 and 35.6 um
+       per binary well).
+     - loop and step at every corner with the junctions. ``tests/test_pwell_junction.py``.
+   * - R19
+     - ngspice crashed by chance in co-simulated sfdr and step runs, and a restricted save left
+       every third latch on its old code.
+     - serious
+     - Conversion benches free of co-simulation (the RTL recorded in Icarus drives the latches
+       through PWL sources with the same delays and spread), one bridge per bit where the
+       calibrate and startup benches co-simulate, and an output flush in the d_cosim wrapper,
+       which never initialises its output events. Only the needed nodes are saved.
+     - Crash rounds: 24 runs of sfdr, step, function, calibrate and startup, eight at a time in
+       three rounds, with no crash and a figure from every run (commit ac662c5, 4712 CPU s).
+       ``tests/test_rtl.py`` checks the flush.
+   * - R20
+     - Figures not shown converged, and long runs heavy.
+     - serious
+     - Tolerances set per bench (step and sfdr at reltol 1e-4 and 1 ns largest step, function
+       at 1e-3), KLU, restricted saves, and the extraction's fingers merged.
+     - ``make tolerance``. On the schematic before the stage was drawn: SFDR 68.58 dB against
+       68.52 dB at reltol 1e-5 and half the step, step figures within 1.2%. Not rerun on the
+       extraction. CPU seconds and peak memory of each bench at tt are in the README.
+   * - R21
+     - The locked corners missed the slowest loop (slow, hot, 1.71 V).
+     - serious
+     - Fourth corner ``ss_hot`` in both limits files.
+     - Every row at ss_hot. On the extracted stage ``node_deviation`` misses there (pending).
