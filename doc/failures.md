@@ -185,3 +185,23 @@ geometry, which leaves 160 instances. The same run then took 152 s and 1.5 GB an
 **Binary gate resistor too short to draw.** Magic takes 0.08 um of each end of a res_high_po body for its heads
 and needs 0.35 um left (P+ poly.1a), so the 0.5 um body of the binary gate resistors fails DRC. Fix: 0.51 um
 in the schematic and the drawing.
+
+**Node deviation on the extraction.** The drawn stage put 273 fF of wiring on each unary node (5.6 um node
+buses for electromigration, dense device wiring) and 76 fF on each amplifier's folding nodes, 46 fF of it
+inside the interdigitated input pair. The folding pole fell from 4.2 to 3.7 GHz at tt and the converter step
+gave 52.6 mV of node deviation at tt against 3.0 mV on the schematic. The node bus is now tapered to the
+current it carries (u_p 248 fF), which took the output stage's own step at tt from 12.9 to 8.1 mV. Open: see
+the next entry.
+
+**A ring after the full-scale step.** The unary node dips about 130 mV as the cells switch, which steers the
+amplifier's input pair fully. The regulated folding cascode then cuts off and its regulation node collapses
+by up to 640 mV at ff_hot; while it recovers on the regulation load's current, the output branch keeps
+charging the cascode gate, which overshoots by 40 to 140 mV. The small-signal phase margin (63 to 80 degrees
+on the schematic) does not show it, and the schematic met the 1.5 ns figure at tt only by the phase of the
+ring. Attempt: the regulation stage doubled took ff_hot from 87.3 to 69.7 mV and was reverted. Open: a
+clamp on the regulation node, so that the folding cascode never cuts off.
+
+**A planted gate capacitor fault that crashed.** With the unary gate capacitors' gates left open in the
+drawing, the output stage's step found no operating point (time step too small), which counts as a crash,
+not a catch. Fix: that fault stays with LVS, and the bench's fault shorts the unary gate resistors, which
+keeps every node defined.
