@@ -3,7 +3,7 @@
 #
 # Each run is one `signoff sim` with --at on a locked corner, in its own folder under build/crossings.
 # The calibration bench runs two mismatch samples, the fewest that signoff takes. The script prints one
-# line per run with the figures that the rows judge, and exits non-zero if a run failed or a row missed.
+# line per run with each row's worst figure, and exits non-zero if a run failed or a row missed.
 
 import pathlib
 import re
@@ -19,14 +19,14 @@ CROSSINGS = [
     ("slow_cold_high", "ss_cold", "vdd=1.89"),
 ]
 BENCHES = {
-    "step": ["node_dev_mv", "settle_ns", "node_low_v", "gate_margin_mv", "tail_headroom_mv"],
-    "loop": ["pm_deg"],
-    "startup": ["settle_us"],
-    "calibrate": ["residual_lsb"],
+    "step": ["node_deviation", "settling"],
+    "loop": ["boost_phase_margin"],
+    "startup": ["startup"],
+    "calibrate": ["calibration_search"],
 }
 WORKERS = 4
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", re.M | re.I)
-ROW = re.compile(r"^row (\S+), (met|missed) ", re.M)
+CPU = re.compile(r"^cpu_seconds = (\S+)$", re.M)
+ROW = re.compile(r"^row (\S+), (met|missed)[^:]*: (-?[\d.]+(?:e[-+]?\d+)?)", re.M)
 
 
 def run(crossing, corner, at, bench):
@@ -37,12 +37,10 @@ def run(crossing, corner, at, bench):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (ROOT / "build" / "crossings" / f"{crossing}_{bench}.log").write_text(text)
-    figures = {}
-    for name, value in FIGURE.findall(text):
-        if name in BENCHES[bench] or name == "cpu_seconds":
-            figures.setdefault(name, []).append(float(value))
     rows = ROW.findall(text)
-    failed = [name for name, verdict in rows if verdict == "missed"] + ([] if rows else ["no row judged"])
+    figures = {name: [float(value)] for name, _, value in rows if name in BENCHES[bench]}
+    figures.update({"cpu_seconds": [float(value)] for value in CPU.findall(text)})
+    failed = [name for name, verdict, _ in rows if verdict == "missed"] + ([] if rows else ["no row judged"])
     return crossing, bench, done.returncode, figures, failed
 
 
