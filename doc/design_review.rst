@@ -142,7 +142,8 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
        top devices.
      - Whole-converter step at every corner prints the peak cascode gate against vdda less the
        V_DSAT of both output devices at the same instant, the tail's V_SD - V_DSAT and V_CN
-       (schematic: gate margin 56 to 391 mV, tail 129 to 571 mV, every corner).
+       (extracted stage, CI run: gate margin 42 to 394 mV, tail 129 to 574 mV, V_CN 0.545 to
+       0.657 V over the four corners).
    * - R18
      - The isolated p-well's junction to deep n-well was in no netlist.
      - serious

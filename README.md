@@ -25,60 +25,148 @@ node voltage, so their parasitic capacitance no longer sets a code-dependent out
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run of `signoff run
-signoff/pledac.toml` made by `.ci/run` on the commit that adds this table, unless the row names another run.
-Run times are wall-clock times of one thread, with eight runs sharing eight cores.
+The output stage is drawn (`layout/outstage.py`, 248 x 191 um, DRC and LVS clean) and every
+whole-converter bench simulates its extraction, with the wire estimates outside it kept. The table gives
+the figures of the `signoff run signoff/pledac.toml` made by a clean-clone `.ci/run` at commit ff302d1,
+on the extracted output stage, unless the row names another run. The loop, step and settling rows miss on
+the extraction and stand in `signoff/pending` with their attempts.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Run time at tt |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Combining-node deviation 1.5 ns after a full-scale step (mV) | at most 5 | 2.44 | 3.00 | 6.53 (missed) | 7.3 min (step) |
-| Full-scale step settled to 1 LSB (ns) | at most 3 | 2.09 | 2.07 | 1.94 | same run |
-| Boost loop phase margin, worst of eight (deg) | at least 60 | 69.3 | 68.3 | 72.9 | 5.0 min (loop) |
-| Boost loop crossover, unary node at full scale (GHz) | plan 0.7 to 1 | 0.44 | 0.52 | 0.34 | same run |
-| Boost loop gain at 64.0625 MHz, unary node (dB) | plan at least 20 | 18.5 | 20.0 | 16.2 | same run |
-| Lowest combining node during the step (V) | | 0.478 | 0.461 | 0.479 | step |
-| Unary cascode gate, highest during the step (V) | | 1.401 | 1.425 | 1.335 | step |
-| Worst settled code error against the endpoint line (LSB) | at most 1 | 0.034 | 0.051 | 0.033 | 13 min (function) |
-| SFDR, 64.0625 MHz full-scale tone (dB) | at least 54 | 62.0 | 67.5 | 62.6 | 46 min (sfdr) |
-| Supply power at 200 MS/s (mW) | at most 25 (tt only) | 17.35 | 16.90 | 17.81 | same run |
-| Start-up of nodes and V_CN (us) | at most 5 | 2.01 | 2.31 | 1.62 | 52 s (startup) |
-| Calibration residual of cell 0, three mismatch samples (LSB) | at most 0.5 | 0.31, 0.30, no value (missed) | 0.08, 0.19, 0.08 | no value in all three (missed) | about 7 min (calibrate) |
-| RTL testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | a few seconds (rtl) |
-| Calibration time at 12.5 MHz (us) | | 26.17 | | | rtl |
+| SFDR, 64.0625 MHz full-scale tone (dB) | at least 54 | 48.67 (missed) | 48.78 (missed) | 48.75 (missed) | 46.57 (missed, worst) |
+| Largest spur (bin of 1.5625 MHz) | | 46 | 46 | 46 | 46 |
+| Supply power at 200 MS/s (mW) | at most 25 (tt) | 20.05 | 18.90 | 19.29 | 21.64 |
+| Combining-node deviation 1.5 ns after a full-scale step (mV) | at most 5 | 41.2 (missed) | 2.37 | 51.5 (missed) | 119.2 (missed) |
+| Step settled to 1 LSB (ns) | at most 3 | 2.504 | 2.218 | 2.606 | 3.006 (missed) |
+| Boost loop phase margin, worst of eight (deg) | at least 60 | 60.41 | 65.39 | 61.59 | 56.21 (missed) |
+| Boost loop crossover, eight loops (GHz) | plan 0.7 to 1 | 0.77 to 0.86 | 0.77 to 0.85 | 0.65 to 0.74 | 0.74 to 0.82 |
+| DC loop gain, eight loops (dB) | plan at least 50 | 56.3 to 57.0 | 58.5 to 59.4 | 51.3 to 55.2 | 52.3 to 53.0 |
+| Loop gain at 64.0625 MHz, eight loops (dB) | | 21.3 to 22.1 | 20.9 to 21.7 | 19.6 to 20.7 | 21.5 to 22.3 |
+| Folding pole, eight loops (GHz) | plan at least 4 | 2.87 to 3.65 | 3.48 to 4.57 | 2.69 to 3.38 | 2.26 to 2.91 |
+| Lowest combining node during the step (V) | | 0.464 | 0.446 | 0.525 | 0.464 |
+| Cascode gate margin to the amplifier's ceiling (mV) | | 282 | 202 | 42 | 394 |
+| Amplifier tail V_SD - V_DSAT (mV) | | 346 | 129 | 227 | 574 |
+| Switching spread of the 31 cells (ps) | at most 4 | 0.94 | 1.27 | 1.12 | 0.80 |
+| Worst settled code error against the endpoint line (LSB) | at most 1 | 0.160 | 0.252 | 0.283 | 0.089 |
+| Start-up of nodes and V_CN (us) | at most 5 | 2.114 | 2.370 | 2.383 | 1.799 |
+| Calibration residual, three mismatch samples (LSB) | at most 0.5 | 0.063, 0.049, 0.063 | 0.116, 0.104, 0.070 | 0.070, 0.052, 0.048 | 0.016, 0.019, 0.036 |
+| RTL testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | |
+| Calibration time at 12.5 MHz (us) | | 26.17 | | | |
 
-The review's open risk, the lvt gate against the amplifier's output ceiling at ss_cold, is now held by moving
-the cascodes into isolated p-wells with the body on the source. The gate reaches 1.425 V in the step at
-ss_cold (step run above). The ceiling of 1.553 V (VDD less the top device's V_DSAT) comes from the output
-stage's block bench `benches/outstage_step.spice` at ss_cold, which gives a margin of about 120 mV. The
-lowest node on the largest step is 0.461 V at ss_cold.
+The crossover, DC gain, gain at 64.0625 MHz and folding pole come from the loop bench's printout in the
+same run. The RTL rows do not depend on the output stage. The ring that sets the node deviation, the
+settling and the SFDR is described in `doc/failures.md`: on the schematic the same step gives 3.4, 1.1, 5.8
+and 87.3 mV at tt, ss_cold, ss_hot and ff_hot (`signoff sim ... step --schematic`), so the drawn stage's
+parasitics and the large-signal recovery of the regulated folding cascode both take part.
+
+
+The spectrum and the step at tt from the same run, drawn by `doc/plots.py`
+(`make plots`), and the output stage as drawn (`make layout_png`, `layout/render.py`):
+
+![SFDR spectrum at tt](doc/spectrum.png)
+![Full-scale step at tt](doc/step.png)
+![Output stage layout](doc/outstage_layout.png)
+
+### The output stage alone
+
+`signoff/outstage.toml` checks the drawn stage: DRC in KLayout's deck and Magic's rules, LVS in netgen,
+and the row `outstage_node_deviation` from the bench `outstage_step`, which drives the stage from the real
+bias, cells, latches and comparator. Those blocks have no layout, so signoff judges the row on the schematic
+only: @@OSTEP@@. On the extraction at tt the same bench gives 8.1 mV. The planted layout fault
+`gate_resistor_short` (the unary gate resistors shorted on met4) gives 19.2 mV there, and `gate_cap_open`
+(the unary gate capacitors left open) is caught by LVS.
+
+| Output stage figure | Value |
+|---|---|
+| Size and area | 248.36 x 191.28 um, 47507 um2 |
+| Isolated p-well, unary (drawn) | 334.7 um2, perimeter 74.7 um |
+| Isolated p-well, binary (drawn) | 63.0 um2, perimeter 35.6 um |
+| Wiring on u_p and u_n (extracted) | 248 fF each, 81 fF of it to the output line |
+| Wiring on each unary amplifier's folding node (extracted) | 77 fF, 46 fF of it inside the input pair |
+| Current density, node and output buses | at most 0.94 mA per um of width |
+
+### Crossings of the range
+
+Every row must hold over the whole specified range, including the crossings that no locked corner holds.
+`make crossings` (`benches/crossings.py`) ran step, loop, startup and calibrate once at each, on the
+extracted stage, at commit ff302d1, four runs at a time beside a CI run (load about 12):
+
+| Crossing | Command | Node deviation (mV) | Settling (ns) | Phase margin (deg) | Start-up (us) | Calibration residual (LSB) |
+|---|---|---|---|---|---|---|
+| Fast, hot, 1.71 V | `signoff sim signoff/pledac.toml BENCH --corner ff_hot --at vdd=1.71` | 111.5 (missed) | 3.038 (missed) | 56.9 (missed) | 1.794 | 0.012, 0.015 |
+| Fast, cold, 1.89 V | `... --corner ff_hot --at temp=-40` | 47.5 (missed) | 2.489 | 58.3 (missed) | 1.772 | 0.059, 0.205 |
+| Slow, cold, 1.89 V | `... --corner ss_cold --at vdd=1.89` | 5.13 (missed) | 2.035 | 63.7 | 2.369 | 0.119, 0.132 |
+
+The misses are those of `node_deviation`, `settling` and `boost_phase_margin` at the corners, and stand in
+`signoff/pending` under those rows.
+
+### Crash rounds, tolerances and run times
+
+`make rounds` started the sfdr, step, function, calibrate and startup benches eight at a time in three
+rounds, 24 runs on the extracted stage at commit ac662c5: no run crashed and every run gave its figures
+(4712 CPU seconds in all). The same bench at the same corner gave the same figures in each round.
+
+`make tolerance` was last run on the schematic, before the output stage was drawn: the SFDR at tt was
+68.58 dB at reltol 1e-4 and a 1 ns largest step, and 68.52 dB at reltol 1e-5 and 0.5 ns; the step figures
+moved by 1.2% at most. It has not been rerun on the extraction.
+
+CPU seconds (user time from `/usr/bin/time`) and peak resident memory of one run of each bench at tt, on
+the extracted stage. The runs shared the eight cores with seven to eleven others, so wall times were one
+to two times longer.
+
+| Bench | CPU s | Peak resident memory of its largest process (GB) | Run |
+|---|---|---|---|
+| sfdr | 1166 | 1.5 | rounds, round 1 |
+| step | 105 | 1.5 | rounds, round 1 |
+| function | 131 | 1.5 | rounds, round 1 |
+| calibrate, two samples | 302 | 1.5 | rounds, round 1 |
+| startup | 45 | 1.5 | rounds, round 1 |
+| loop | 168 | 1.5 | `signoff sim ... loop --corner tt` at commit bc05cf1 |
+| latch_tran | 21 | | schematic, before the stage was drawn |
+
+The whole `.ci/run` took @@CIWALL@@ on this eight-core machine.
 
 ## Set-up and use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with the packages in
-`requirements.txt`, the SKY130 kit under `$PDK_ROOT/$PDK` and the `signoff` command, which is the project's
-sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list (`signoff/pending`), which CI prints.
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic and netgen, KLayout's Python in
+`$PYTHON_EXE`, Python 3 with the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT/$PDK` and
+the `signoff` command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`),
+which CI prints.
 
 On a fresh machine these two commands do all the set-up:
 
 ```
 python3 -m pip install -r requirements.txt && make sfdr     # the SFDR run at tt, with its spectrum
-bash .ci/run                                                # pytest, then signoff run, whole
+bash .ci/run                                                # pytest, then both sign-off configurations
 ```
 
-`make BENCH CORNER=NAME` runs one bench at one corner (benches `sfdr`, `step`, `loop`, `function`,
-`startup`, `calibrate`, `rtl`; corners `tt`, `ss_cold`, `ff_hot`). `make tables` rebuilds the gm/ID tables
-in `sizing/tables`.
+`make all` builds the co-simulated logic, the generated netlists, the output stage's GDS
+(`build/gds/outstage.gds`) and its extraction with merged fingers (`build/merged/outstage.spice`, made with
+`signoff extract` and `layout/merge_fingers.py`). `make BENCH CORNER=NAME` runs one bench at one corner
+(benches `step`, `loop`, `function`, `startup`, `calibrate`, `rtl`, `latch_tran`; corners `tt`, `ss_cold`,
+`ss_hot`, `ff_hot`). Other targets:
+
+| Target | What it does |
+|---|---|
+| `make signoff` | `signoff run` of `signoff/pledac.toml` and `signoff/outstage.toml` |
+| `make layout`, `make layout_png` | the output stage's GDS and its picture `doc/outstage_layout.png` |
+| `make rounds` | the crash rounds: conversion, start-up and calibration benches eight at a time, three rounds |
+| `make crossings` | step, loop, startup and calibrate at the range's crossings that no corner holds |
+| `make tolerance` | step and sfdr at tt with reltol 1e-5 and half the largest step |
+| `make plots` | `doc/spectrum.png` and `doc/step.png` from the last sign-off run, at tt |
+| `make tables` | the gm/ID tables in `sizing/tables` |
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit per block; `pledac_core` and `pledac` are written by `gen_core.py` |
+| `layout/` | `outstage.py` (gdstk) draws the output stage, `render.py` its picture, `merge_fingers.py` merges the extraction's fingers |
 | `rtl/` | `pledac_digital` (decoder, sequencer, synchroniser) and the d_cosim wrapper |
-| `benches/` | ngspice decks, their post scripts and the command benches; stimulus files are written by `gen_stimulus.py` |
-| `pledac/` | measurement code: spectrum, linearity, step, loop gain, start-up and calibration figures |
+| `benches/` | ngspice decks, their post scripts and the command benches; `pledac_logic.spice`, `harness.spice` and `core_static.spice` are written by `gen_stimulus.py` |
+| `pledac/` | measurement code: spectrum, linearity, step, loop gain, headroom, start-up, calibration figures and the floorplan estimates |
 | `sizing/` | gm/ID sweep script and its tables |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/` | pytest, the RTL testbench, planted faults and test cases |
-| `doc/` | design review table and failure log |
+| `doc/` | design review table, failure log, the pictures and their generator `plots.py` |
