@@ -28,8 +28,8 @@ node voltage, so their parasitic capacitance no longer sets a code-dependent out
 The output stage is drawn (`layout/outstage.py`, 248 x 191 um, DRC and LVS clean) and every
 whole-converter bench simulates its extraction, with the wire estimates outside it kept. The table gives
 the figures of the `signoff run signoff/pledac.toml` made by a clean-clone `.ci/run` at commit ff302d1,
-on the extracted output stage, unless the row names another run. The loop, step and settling rows miss on
-the extraction and stand in `signoff/pending` with their attempts.
+on the extracted output stage, unless the row names another run. SFDR, node deviation, settling and phase
+margin miss on the extraction and stand in `signoff/pending` with their attempts.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -72,7 +72,9 @@ The spectrum and the step at tt from the same run, drawn by `doc/plots.py`
 `signoff/outstage.toml` checks the drawn stage: DRC in KLayout's deck and Magic's rules, LVS in netgen,
 and the row `outstage_node_deviation` from the bench `outstage_step`, which drives the stage from the real
 bias, cells, latches and comparator. Those blocks have no layout, so signoff judges the row on the schematic
-only: @@OSTEP@@. On the extraction at tt the same bench gives 8.1 mV. The planted layout fault
+only: 6.50 mV at tt, 2.65 at ss_cold, 4.55 at ss_hot and 100.0 at ff_hot in the CI run (missed at tt and
+ff_hot). On the extraction at tt the same bench gave 8.1 mV before the p-well junctions were sized from the
+drawn wells. The planted layout fault
 `gate_resistor_short` (the unary gate resistors shorted on met4) gives 19.2 mV there, and `gate_cap_open`
 (the unary gate capacitors left open) is caught by LVS.
 
@@ -122,9 +124,13 @@ to two times longer.
 | calibrate, two samples | 302 | 1.5 | rounds, round 1 |
 | startup | 45 | 1.5 | rounds, round 1 |
 | loop | 168 | 1.5 | `signoff sim ... loop --corner tt` at commit bc05cf1 |
-| latch_tran | 21 | | schematic, before the stage was drawn |
+| latch_tran | 21 | not measured | schematic, before the stage was drawn |
+| outstage_step | 137 | not measured | `signoff sim signoff/outstage.toml outstage_step --corner tt`, extracted |
+| outstage_loop | 298 | not measured | `signoff sim signoff/outstage.toml outstage_loop --corner tt`, extracted |
 
-The whole `.ci/run` took @@CIWALL@@ on this eight-core machine.
+The whole clean-clone `.ci/run` at commit ff302d1 took 3469 s of wall time and 14764 CPU seconds on this
+eight-core machine, with the crossings (four runs at a time) sharing it for its first half hour. It ended
+with SIGNOFF OPEN for both configurations: everything that failed is in `signoff/pending`.
 
 ## Set-up and use
 
