@@ -198,8 +198,10 @@ amplifier's input pair fully. The regulated folding cascode then cuts off and it
 by up to 640 mV at ff_hot; while it recovers on the regulation load's current, the output branch keeps
 charging the cascode gate, which overshoots by 40 to 140 mV. The small-signal phase margin (63 to 80 degrees
 on the schematic) does not show it, and the schematic met the 1.5 ns figure at tt only by the phase of the
-ring. Attempt: the regulation stage doubled took ff_hot from 87.3 to 69.7 mV and was reverted. Open: a
-clamp on the regulation node, so that the folding cascode never cuts off.
+ring. Attempt: the regulation stage doubled took ff_hot from 87.3 to 69.7 mV and was reverted. A second
+attempt, a source follower from vb_nc that holds each regulation node up, took the output stage's own step
+on the schematic from 6.50 to 1.01 mV at tt and from 100.0 to 31 to 39 mV at ff_hot (three clamp sizes);
+it is not adopted yet, since ff_hot still misses. Open: the clamp with more output-branch current.
 
 **A planted gate capacitor fault that crashed.** With the unary gate capacitors' gates left open in the
 drawing, the output stage's step found no operating point (time step too small), which counts as a crash,
