@@ -90,8 +90,8 @@ NODES = {
     "vb_pc": f"{CORE}.vb_pc",
     "vb_nc": f"{CORE}.vb_nc",
     "vg_fixed": f"{CORE}.vg_fixed",
-    # The layout leaves the tail gate unlabelled. Its transmission gate carries no DC current, so the
-    # tail gate sits on vb_tail.
+    # The tail gate is read on vb_tail, which it equals, since its transmission gate carries no DC
+    # current.
     "tail_gate": f"{CORE}.vb_tail",
 }
 # inside the output stage, named as in the schematic or as the extraction flattens them
