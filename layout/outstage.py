@@ -21,7 +21,7 @@ BINARY_GATE_RESISTOR = dict(w=0.69, l=0.51)
 
 # boost_amp: (width, length) at ratio 1, or at reg 1 for the regulation stage
 AMP = dict(tail=(500, 0.5), pair=(250, 0.15), sink=(36, 0.18), cascode=(50, 0.25),
-           top=(600, 0.5), out_cascode=(280, 0.2), top_left=(30, 0.5))
+           top=(900, 0.5), out_cascode=(420, 0.2), top_left=(45, 0.5))
 AMP_REG = dict(reg=(8, 0.18), reg_load=(160, 0.5))
 AMP_FIXED = dict(off=(0.42, 0.15), off_r=(0.42, 0.15), fix_n=(1, 0.15), fix_p=(2, 0.15))
 AMP_FINGER = dict(pair=6.25, sink=9)
@@ -29,11 +29,14 @@ FINGER = 10
 UNARY_AMP = dict(ratio=1, reg=1)
 BINARY_AMP = dict(ratio=0.2, reg=0.3)
 AMP_MIN_WIDTH = 22
-# DC lines of the unary amplifier at ff_hot, where its tail is largest (1.28 mA in all). The
-# trunks to the band are 0.4 um, four per supply, 0.80 mA/um.
+# DC lines of the unary amplifier at ff_hot, where its currents are largest (1.7 mA in all, the
+# tail 0.61 mA and each source 0.5 mA). The trunks to the band are 0.4 um, five per supply,
+# 0.85 mA/um.
 AMP_TAIL_BUS = 0.8     # met2 tail buses and met3 trunk, 0.61 mA, 0.76 mA/um
-AMP_VDDA_BUS = 1.0     # met2 under the tail and left source, 0.91 mA, 0.91 mA/um
-AMP_VSS_BUS = 1.4      # met2 under both sinks and the regulation, 1.28 mA, 0.91 mA/um
+AMP_VDDA_BUS = 1.2     # met2 under the tail and left source, 1.11 mA, 0.93 mA/um
+AMP_VSS_BUS = 1.8      # met2 under both sinks and the regulation, 1.61 mA, 0.89 mA/um
+AMP_OUT_BUS = 0.6      # met2 out and ptop buses and their met3 trunks, 0.5 mA, 0.83 mA/um
+AMP_SUPPLY_TRUNKS = 5
 
 # enable, tail gate, top source gates and decoupling
 SHARED = dict(enb_p=(0.84, 0.15), enb_n=(0.42, 0.15), en_p=(0.84, 0.15), en_n=(0.42, 0.15),
@@ -57,8 +60,8 @@ OUTPUT_BUS = 5.6           # met2, met3 and met4 output lines and riser, 5.25 mA
 CASCODE_COLUMN = 0.5       # 0.43 um met1 strips, two fingers or 0.33 mA each, 0.76 mA/um
 SINK_STUB = 0.8            # three met3 stubs per unary sink, 1 mA, 0.42 mA/um
 VSS_RAIL = 2.4             # met4 rail on the axis, 4.8 um, both halves' sinks, 2.5 mA, 0.52 mA/um
-BAND_SUPPLY = 2.0          # met2 over the amplifiers of one half, 1.54 mA, 0.77 mA/um
-SUPPLY_TRUNK = 1.4         # met3, five on vss (5.6 mA, 0.80 mA/um) and three on vdda (3.1 mA, 0.74 mA/um)
+BAND_SUPPLY = 2.2          # met2 over the amplifiers of one half, 2.04 mA, 0.93 mA/um
+SUPPLY_TRUNK = 1.5         # met3, five on vss (6.6 mA, 0.88 mA/um) and three on vdda (4.1 mA, 0.91 mA/um)
 
 UNARY = 31
 SWITCH_PITCH = SWITCH["w"] / SWITCH["fingers"] + 1.0
@@ -457,7 +460,7 @@ class Trunks:
 
 
 def amplifier(name, ratio, reg, inn_x):
-    """boost_amp in five rows: input pair, NMOS folding branch and three rows of PMOS sources.
+    """boost_amp in six rows: input pair, NMOS folding branch and four rows of PMOS sources.
 
     The cell's origin is the bottom left corner. The input pair faces the node row below, so
     the inn strap comes out at the bottom near inn_x, and every other input leaves upwards.
@@ -501,35 +504,40 @@ def amplifier(name, ratio, reg, inn_x):
         device("reg", "vss", "reg", "fold_r", kind="nlvt"),
         fixed("off_r", ["reg", "vss"], "en_b"),
         fixed("fix_n", ["out", "vg_fixed"], "en_b"),
-    ], ["mirror", "fold_l", ("vss", AMP_VSS_BUS), "fold_r", "out", "reg", "vg_fixed"], min_width=width)
+    ], ["mirror", "fold_l", ("vss", AMP_VSS_BUS), "fold_r", ("out", AMP_OUT_BUS), "reg", "vg_fixed"],
+        min_width=width)
     n_ring, n_outer = ring(draw, folding.box.grow(margin), "p")
 
-    # sources in one well on vdda; the top source is split over two rows
-    top_count, top_finger = fingers(size["top"][0] / 2, FINGER)
-    top_half = ("top", size["top"][1], top_finger, *alternate(top_count, "vdda", "ptop", "top_gate"))
+    # sources in one well on vdda; the top source is split over three rows
+    top_count, top_finger = fingers(size["top"][0] / 3, FINGER)
+    top_third = ("top", size["top"][1], top_finger, *alternate(top_count, "vdda", "ptop", "top_gate"))
     p_y = n_outer.y1 + well_gap + 0.18 + 0.41 + margin + STRAP_GAP + STRAP
     tail_row = Row(draw, n_x, p_y, "p", [
         device("tail", "vdda", "tail", "tail_gate"),
         fixed("fix_p", ["out", "vg_fixed"], "en"),
         device("top_left", "vdda", "mirror", "topl_gate"),
-    ], [("tail", AMP_TAIL_BUS), ("vdda", AMP_VDDA_BUS), "mirror", "out", "vg_fixed"], min_width=width)
+    ], [("tail", AMP_TAIL_BUS), ("vdda", AMP_VDDA_BUS), "mirror", ("out", AMP_OUT_BUS), "vg_fixed"],
+        min_width=width)
     width = max(width, tail_row.box.w)
     cascode_row = Row(draw, n_x, tail_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
-        top_half, device("out_cascode", "ptop", "out", "pc_gate"),
-    ], ["vdda", "ptop", "out"], min_width=width)
+        top_third, device("out_cascode", "ptop", "out", "pc_gate"),
+    ], ["vdda", ("ptop", AMP_OUT_BUS), ("out", AMP_OUT_BUS)], min_width=width)
     load_row = Row(draw, n_x, cascode_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
-        ("top_b",) + top_half[1:], device("reg_load", "vdda", "reg", "top_gate"),
-    ], ["vdda", "ptop", "reg"], min_width=width)
-    sources = tail_row.box.union(cascode_row.box).union(load_row.box)
+        ("top_b",) + top_third[1:], device("reg_load", "vdda", "reg", "top_gate"),
+    ], ["vdda", ("ptop", AMP_OUT_BUS), "reg"], min_width=width)
+    top_row = Row(draw, n_x, load_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
+        ("top_c",) + top_third[1:],
+    ], ["vdda", ("ptop", AMP_OUT_BUS)], min_width=width)
+    sources = tail_row.box.union(cascode_row.box).union(load_row.box).union(top_row.box)
     p_ring, p_outer = ring(draw, sources.grow(margin), "n")
     # Taps between the rows keep every p-diffusion within 15 um of one.
-    for low_row, high_row in ((tail_row, cascode_row), (cascode_row, load_row)):
+    for low_row, high_row in ((tail_row, cascode_row), (cascode_row, load_row), (load_row, top_row)):
         y = (low_row.box.y1 + high_row.box.y0) / 2
         tap_strip(draw, Box(p_ring["left"].x1, y - 0.205, p_ring["right"].x0, y + 0.205), "n")
 
     # rings onto their buses
     for row, net, sides in ((pair, "tail", pair_ring), (folding, "vss", n_ring), (tail_row, "vdda", p_ring),
-                            (cascode_row, "vdda", p_ring), (load_row, "vdda", p_ring)):
+                            (cascode_row, "vdda", p_ring), (load_row, "vdda", p_ring), (top_row, "vdda", p_ring)):
         tie_ring(draw, row, net, sides)
 
     # connections between rows
@@ -541,12 +549,16 @@ def amplifier(name, ratio, reg, inn_x):
     # Every gate trunk runs up to the band, so no two may share a track. Taking the straps in
     # order of their right ends and each trunk as far left as it can go finds tracks whenever
     # any assignment exists. The last three only reach a bus of their own cell.
+    # The upper two thirds of the top source take one trunk, which drops on both straps.
+    top_straps = [load_row.strap("top_b"), top_row.strap("top_c")]
+    shared_gate = Box(max(b.x0 for b in top_straps), top_straps[0].y0, min(b.x1 for b in top_straps),
+                      top_straps[0].y1)
     gates = [("inp", pair.strap("pair", "inp")), ("nc_gate", folding.strap("cas_l")),
              ("en_b", folding.strap("off")), ("en_b_r", folding.strap("off_r")),
              ("en_b_f", folding.strap("fix_n")), ("tail_gate", tail_row.strap("tail")),
              ("en", tail_row.strap("fix_p")), ("topl_gate", tail_row.strap("top_left")),
              ("top_gate", cascode_row.strap("top")), ("pc_gate", cascode_row.strap("out_cascode")),
-             ("top_gate_b", load_row.strap("top_b")), ("top_gate_r", load_row.strap("reg_load")),
+             ("top_gate_b", shared_gate), ("top_gate_r", load_row.strap("reg_load")),
              ("mirror", folding.strap("sink")), ("reg", folding.strap("cas_r")),
              ("fold_r", folding.strap("reg"))]
     inner = dict(mirror=[(folding, "mirror"), (tail_row, "mirror")],
@@ -561,22 +573,24 @@ def amplifier(name, ratio, reg, inn_x):
             end = max(bus.y1 for bus in (row.buses[net] for row, net in inner[key]))
             t(strap.y0, end, [(1, strap)] + inner[key], x=x, name=key)
         else:
-            ports[key] = t(strap.y0, top, [(1, strap)], x=x, name=key)
+            drops = [(1, box) for box in top_straps] if key == "top_gate_b" else [(1, strap)]
+            ports[key] = t(strap.y0, top, drops, x=x, name=key)
         last = x
     inn = pair.strap("pair", "inn")
     ports["inn"] = t(low, inn.y1, [(1, inn)], x_range=(inn_x - 2, inn_x + 2), name="inn")
     span = (pair_outer.x0 + 0.6, max(pair_outer.x1, n_outer.x1, p_outer.x1) - 0.6)
     for net, rows in (("fold_l", (pair, folding)), ("fold_r", (pair, folding)), ("tail", (pair, tail_row)),
-                      ("ptop", (cascode_row, load_row))):
+                      ("ptop", (cascode_row, load_row, top_row))):
         t(rows[0].buses[net].y0, rows[-1].buses[net].y1, [(row, net) for row in rows], span, name=net,
-          width=AMP_TAIL_BUS if net == "tail" else TRUNK)
+          width=dict(tail=AMP_TAIL_BUS, ptop=AMP_OUT_BUS).get(net, TRUNK))
     ports["out"] = t(folding.buses["out"].y0, top,
-                     [(folding, "out"), (tail_row, "out"), (cascode_row, "out")], span, name="out")
+                     [(folding, "out"), (tail_row, "out"), (cascode_row, "out")], span, name="out",
+                     width=AMP_OUT_BUS)
     ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top, [(folding, "vg_fixed"), (tail_row, "vg_fixed")],
                           span, name="vg_fixed")
-    for i in range(4 if ratio >= 1 else 1):
+    for i in range(AMP_SUPPLY_TRUNKS if ratio >= 1 else 1):
         ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(tail_row, "vdda"), (cascode_row, "vdda"),
-                              (load_row, "vdda")], span, name="vdda")
+                              (load_row, "vdda"), (top_row, "vdda")], span, name="vdda")
         ports[f"vss{i}"] = t(folding.buses["vss"].y0, top, [(folding, "vss")], span, name="vss")
     box = Box(0, low, max(p_outer.x1, n_outer.x1, pair_outer.x1) + 0.18 + 0.3, top)
     return draw, box, ports, dict(tail=pair.buses["tail"])

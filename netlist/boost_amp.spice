@@ -47,20 +47,27 @@ xreg reg fold_r vss vss sky130_fd_pr__nfet_01v8_lvt w={8*reg} l=0.18
 xregl reg top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={160*reg} l=0.5
 + ad={23.2*reg} as={23.2*reg+2.9} pd={160*reg+5} ps={160*reg+26}
 
-* output branch, cascoded top at 0.3 mA
+* output branch, cascoded top at 0.45 mA
+* A full-scale step steers the whole tail (0.55 mA) to one side of the pair. With the mirror load
+* the right folding cascode then carries the output branch's current less the tail's, and at
+* 0.3 mA it cut off: its regulation node collapsed and the gate overshot after the step, which
+* set 44 mV of node deviation at ff_hot in the output stage's step bench (schematic). At 0.45 mA
+* it gave 0.57 mV, and the larger current in both folding cascodes lifts the folding pole from
+* 4.5 to 6.5 GHz at ff_hot.
 * The two devices share about 0.33 V under vdda at ss_hot with the gate at full scale, near
 * 0.5 and 1 uA/um where V_DSAT is about 0.1 V (sizing/tables/pfet_01v8_L0.5_ss_hot.csv). The
 * bias sets the top's V_SD to 0.16 V and the cascode takes the rest.
-xpc_r out pc_gate ptop vdda sky130_fd_pr__pfet_01v8 w={280*ratio} l=0.2
-+ ad={40.6*ratio} as={40.6*ratio+2.9} pd={280*ratio+8} ps={280*ratio+29}
-xtop_r ptop top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={600*ratio} l=0.5
-+ ad={87*ratio} as={87*ratio+2.9} pd={600*ratio+18} ps={600*ratio+39}
+xpc_r out pc_gate ptop vdda sky130_fd_pr__pfet_01v8 w={420*ratio} l=0.2
++ ad={60.9*ratio} as={60.9*ratio+2.9} pd={420*ratio+12} ps={420*ratio+33}
+xtop_r ptop top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={900*ratio} l=0.5
++ ad={130.5*ratio} as={130.5*ratio+2.9} pd={900*ratio+27} ps={900*ratio+48}
 
 * left branch source
 * The mirror node sits near 0.8 V, so this source needs no cascode and runs dense on its own
-* gate line. A copy of the output branch here put 0.4 pF on the mirror node.
-xtop_l mirror topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w={30*ratio} l=0.5
-+ ad={4.35*ratio} as={4.35*ratio+2.9} pd={30*ratio+0.9} ps={30*ratio+21.5}
+* gate line. A copy of the output branch here put 0.4 pF on the mirror node. It carries the output
+* branch's current, so that the two folding cascodes balance.
+xtop_l mirror topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w={45*ratio} l=0.5
++ ad={6.525*ratio} as={6.525*ratio+2.9} pd={45*ratio+1.4} ps={45*ratio+22}
 
 * disable, output parked on vg_fixed
 xoff mirror en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -136,7 +136,7 @@ xtgp tail_gate en_b vb_tail vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xtgoff tail_gate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtg vdda tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=6 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* top source gates, local diodes at a tenth of the sources
+* top source gates, local diodes at a fifteenth of the sources
 * Each diode takes 30 uA from a sink on vb_ns (the bias block's 10 uA diode at three times).
 xtrs top_sw vb_ns vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtren top_gate en top_sw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
