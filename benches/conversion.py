@@ -25,14 +25,15 @@ CORE = "xdut.xcore"
 # Tolerances are set here on purpose, per bench. The tight set of each is its convergence run in the
 # README: a tenth of the relative tolerance and half the largest step. The step and SFDR need the finer
 # set: at reltol 1e-3 the settling time, the last exit from a band of 0.39 mV, moved by 7%, and the
-# SFDR by 1.6 dB.
+# SFDR by 1.6 dB. Their tight set keeps the absolute tolerances: with abstol 1e-14 and vntol 1e-8 as
+# well, the tight SFDR run on the extracted stage stopped at 356 ns (time step too small).
 COARSE = ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=1 klu"
 FINE = ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1 klu"
-FINEST = ".options reltol=1e-5 abstol=1e-14 vntol=1e-8 trtol=1 klu"
+FINE_TIGHT = ".options reltol=1e-5 abstol=1e-13 vntol=1e-7 trtol=1 klu"
 TOLERANCES = {
-    "sfdr": {"normal": (FINE, "1n"), "tight": (FINEST, "0.5n")},
+    "sfdr": {"normal": (FINE, "1n"), "tight": (FINE_TIGHT, "0.5n")},
     "function": {"normal": (COARSE, "1n"), "tight": (FINE, "0.5n")},
-    "step": {"normal": (FINE, "1n"), "tight": (FINEST, "0.5n")},
+    "step": {"normal": (FINE, "1n"), "tight": (FINE_TIGHT, "0.5n")},
 }
 
 DECK = """PLEDAC {title}

@@ -985,12 +985,12 @@ def build():
         draw.box("via1", middle - 0.075, -0.075, middle + 0.075, 0.075)
         dummy = k in (-1, UNARY)
         draw.box("met2", middle - 0.16, -0.16, middle + 0.16, strip.y1 if dummy else top)
-        # A stub across the n half gives u_n the same coupling to each source line as u_p, and
-        # a line on vss below it gives each sn line the neighbours of its sp line.
-        draw.box("met2", middle - 0.16, -strip.y0 + 0.3, middle + 0.16, 0)
-        if not dummy:
-            draw.box("met2", middle - 0.16, -top, middle + 0.16, -strip.y0)
-            draw.box("via1", middle - 0.075, -strip.cy - 0.075, middle + 0.075, -strip.cy + 0.075)
+        # The source line runs on across the n half, so each sn line has the same neighbours as
+        # its sp line, cs{k} and cs{k+1}. A complementary pair of gate edges then kicks each source
+        # line by equal and opposite charges. With a vss line here instead, only the sp edges
+        # kicked the source lines (7.3 fF each), the converter's rising and falling transitions
+        # differed, and the SFDR at tt fell to 47.9 dB on the second harmonic's image.
+        draw.box("met2", middle - 0.16, -strip.y0 + 0.3 if dummy else -top, middle + 0.16, 0)
         if dummy:
             draw.box("via1", middle - 0.075, strip.cy - 0.075, middle + 0.075, strip.cy + 0.075)
         else:

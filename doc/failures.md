@@ -190,18 +190,46 @@ in the schematic and the drawing.
 buses for electromigration, dense device wiring) and 76 fF on each amplifier's folding nodes, 46 fF of it
 inside the interdigitated input pair. The folding pole fell from 4.2 to 3.7 GHz at tt and the converter step
 gave 52.6 mV of node deviation at tt against 3.0 mV on the schematic. The node bus is now tapered to the
-current it carries (u_p 248 fF), which took the output stage's own step at tt from 12.9 to 8.1 mV. Open: see
-the next entry.
+current it carries (u_p 248 fF), which took the output stage's own step at tt from 12.9 to 8.1 mV. The rest
+came from the large-signal recovery in the next entry.
 
 **A ring after the full-scale step.** The unary node dips about 130 mV as the cells switch, which steers the
-amplifier's input pair fully. The regulated folding cascode then cuts off and its regulation node collapses
-by up to 640 mV at ff_hot; while it recovers on the regulation load's current, the output branch keeps
-charging the cascode gate, which overshoots by 40 to 140 mV. The small-signal phase margin (63 to 80 degrees
-on the schematic) does not show it, and the schematic met the 1.5 ns figure at tt only by the phase of the
-ring. Attempt: the regulation stage doubled took ff_hot from 87.3 to 69.7 mV and was reverted. A second
-attempt, a source follower from vb_nc that holds each regulation node up, took the output stage's own step
-on the schematic from 6.50 to 1.01 mV at tt and from 100.0 to 31 to 39 mV at ff_hot (three clamp sizes);
-it is not adopted yet, since ff_hot still misses. Open: the clamp with more output-branch current.
+amplifier's input pair fully. With the mirror load, the right folding cascode then carries the output branch's
+current less the whole tail's, and at 0.3 mA against a 0.55 mA tail it cut off: its regulation node collapsed
+by up to 640 mV at ff_hot, and while it recovered on the regulation load's current the output branch kept
+charging the cascode gate, which overshot by 40 to 140 mV. The small-signal phase margin (63 to 80 degrees on
+the schematic) does not show it. Attempts: (1) the regulation stage doubled took the converter step at ff_hot
+from 87.3 to 69.7 mV on the schematic and was reverted; (2) the node bus tapered (entry above); (3) a source
+follower from vb_nc holding each regulation node up, run on the schematic of the output stage's own step:
+0.996 to 1.01 mV at tt and 44.4 to 31 to 39 mV at ff_hot (three clamp sizes), not adopted. An earlier record
+of this attempt set these figures against the extracted stage's 6.50 and 100.0 mV, which overstated it:
+`signoff sim` without `--schematic` simulates the drawn stage's extraction and labels the run "on the
+schematic" because the blocks around it have no layout. Fix: the output branch and the left source at
+0.45 mA (900 um and 420 um at ratio 1, the left source 45 um), so the cascode only dips. On the schematic of
+the output stage's own step, ff_hot went from 44.4 to 0.57 mV (1.25 times the current gave 0.88 mV, twice
+gave 0.63 mV with the DC loop gain down to 46.6 dB). On the extraction, the converter step gave 0.71 to
+2.95 mV and the loop 61.9 to 70.2 degrees of phase margin at the four corners; the larger current in the
+folding cascodes lifted the drawn folding pole at ff_hot from 2.3 to 4.1 GHz. The cost is 0.15 mA more in
+each unary amplifier's output branch and left source, and DC loop gain: 48.2 dB at ss_hot and 49.4 dB at
+ff_hot on the extraction, under the plan's 50 dB, which the node deviation (at most 2.95 mV) no longer needs.
+
+**SFDR lost to an asymmetric switch row.** With the ring gone, the extracted converter still gave 47.7 to
+47.9 dB at three corners and 45.9 dB at ff_hot, against 68.1 dB on the schematic at tt, and the spur stayed at
+bin 46, the image of the second harmonic. The settled samples were clean (second harmonic under -87 dBc at
+every phase after 2 ns): the error sat in the transitions, where a rising differential step settled faster
+than a falling one. The extraction showed why: each cell's source line ran up the p half beside its sp line
+(4.05 fF to cs{k} and 3.28 fF to cs{k+1}), while each sn line had a vss line beside it. Only the sp edges
+kicked the source lines, so turning a cell towards outp differed from turning it towards outn. Fix: the source
+line runs on across the n half in place of the vss line, so sp{k} and sn{k} have the same neighbours and their
+complementary edges kick each source line by equal and opposite charges. The extracted SFDR rose to 63.5 dB at
+tt, 65.7 at ss_cold, 65.1 at ss_hot and 61.2 at ff_hot; each source line now carries about 22 fF instead of
+13 fF, and the converter step at tt went from 0.71 to 1.42 mV and 1.51 to 1.79 ns.
+
+**A tight tolerance run that stopped.** The convergence run of the SFDR bench at reltol 1e-5, abstol 1e-14 and
+vntol 1e-8 stopped at 356 ns on the extracted stage (time step too small, reported on the branch of the constant
+PWL source of the comparator clock). Fix: the tight set of the step and SFDR benches tightens the relative
+tolerance tenfold and halves the largest step, and keeps the normal set's absolute tolerances, which is the
+convergence run that the README describes.
 
 **A planted gate capacitor fault that crashed.** With the unary gate capacitors' gates left open in the
 drawing, the output stage's step found no operating point (time step too small), which counts as a crash,
