@@ -33,14 +33,17 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
      - serious
      - Validity rules in every figure (swing, fundamental, strobes, trim pins, best code).
      - ``tests/test_figures.py`` (no value without swing, without strobes, with a cell its trim
-       pins do not reach). The planted fault of cell 0's trim nibble wired to cell 1 is written
-       (``tests/faults/trim_nibble_cell0.patch``) but waits in the pending list until
-       ``calibration_search`` is met at every corner.
+       pins do not reach). The planted fault of cell 0's trim nibble wired to cell 1
+       (``tests/faults/trim_nibble_cell0.patch``) is a ``[[fault]]`` that ``calibration_search``
+       catches.
    * - R3
      - Boost loop too slow: 0.42 GHz crossover left the node 8 to 12 mV off at 1.5 ns.
      - blocks
      - Crossover at least 0.7 GHz after the follower, DC loop gain at least 50 dB.
      - loop bench prints each crossover and the loop gain at 64.0625 MHz. step bench at every corner.
+       On the extracted stage (clean-clone CI run at 13410c5) the crossover is 0.58 to 0.77 GHz and
+       the DC loop gain 48.2 to 56.1 dB, under the plan at ss_hot and ff_hot; the node deviation
+       that they serve is 1.14 to 3.03 mV against 5 mV.
    * - R4
      - Node dip larger than the headroom on the 864 LSB steps of the test tone.
      - blocks
@@ -66,8 +69,8 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
      - A 10 ps linear skew along the code order alone gives 60.5 dB.
      - serious
      - Systematic gradient at most 4 ps, thermometer outputs in centroid order, clock from the centre.
-     - step bench prints the 31 switching instants and their spread (R14). sfdr runs on the
-       extracted stage and misses there for the node ring (pending).
+     - step bench prints the 31 switching instants and their spread (R14). sfdr on the extracted
+       stage: 61.24 to 65.67 dB over the four corners (clean-clone CI run at 13410c5).
    * - R9
      - SFDR budget without margin, and a window-dependent figure.
      - serious
@@ -115,8 +118,8 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
        second metal, one R and C per segment, ``pledac/floorplan.py``), thermometer outputs in
        centroid order.
      - step bench at every corner prints the 31 switching instants, their spread and their
-       slope against the thermometer index: 0.79 to 1.27 ps of spread and at most 0.002 ps per
-       index (rounds, extracted stage), against 4 ps.
+       slope against the thermometer index: 0.83 to 1.33 ps of spread and at most 0.003 ps per
+       index (clean-clone CI run at 13410c5, extracted stage), against 4 ps.
    * - R15
      - No load on the ``cs``, ``sp``/``sn`` and ``bdp``/``bdn`` wires, and a latch driver sized
        for a load it never saw.
@@ -142,8 +145,8 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
        top devices.
      - Whole-converter step at every corner prints the peak cascode gate against vdda less the
        V_DSAT of both output devices at the same instant, the tail's V_SD - V_DSAT and V_CN
-       (extracted stage, CI run: gate margin 42 to 394 mV, tail 129 to 574 mV, V_CN 0.545 to
-       0.657 V over the four corners).
+       (extracted stage, clean-clone CI run at 13410c5: gate margin 109 to 504 mV, tail 139 to
+       592 mV, V_CN 0.545 to 0.657 V over the four corners).
    * - R18
      - The isolated p-well's junction to deep n-well was in no netlist.
      - serious
@@ -168,11 +171,13 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
      - serious
      - Tolerances set per bench (step and sfdr at reltol 1e-4 and 1 ns largest step, function
        at 1e-3), KLU, restricted saves, and the extraction's fingers merged.
-     - ``make tolerance``. On the schematic before the stage was drawn: SFDR 68.58 dB against
-       68.52 dB at reltol 1e-5 and half the step, step figures within 1.2%. Not rerun on the
-       extraction. CPU seconds and peak memory of each bench at tt are in the README.
+     - ``make tolerance`` on the extracted stage at tt (commit ee03501): SFDR 63.69 against
+       63.53 dB, settling within 2.8%, node deviation 1.316 against 1.419 mV (7.3%, pending as
+       ``tolerance_step``). CPU seconds and peak memory of each bench at tt are in the README.
    * - R21
      - The locked corners missed the slowest loop (slow, hot, 1.71 V).
      - serious
      - Fourth corner ``ss_hot`` in both limits files.
-     - Every row at ss_hot. On the extracted stage ``node_deviation`` misses there (pending).
+     - Every row at ss_hot, on the extracted stage, in the sign-off run of the clean-clone CI
+       (README). The output stage's own row is measured there too (pending, since its bench's
+       other blocks have no layout).
