@@ -549,10 +549,12 @@ def amplifier(name, ratio, reg, inn_x):
     # Every gate trunk runs up to the band, so no two may share a track. Taking the straps in
     # order of their right ends and each trunk as far left as it can go finds tracks whenever
     # any assignment exists. The last three only reach a bus of their own cell.
-    # The upper two thirds of the top source take one trunk, which drops on both straps.
+    # The upper two thirds of the top source take one trunk, which drops on both straps; its track
+    # must lie over both.
     top_straps = [load_row.strap("top_b"), top_row.strap("top_c")]
     shared_gate = Box(max(b.x0 for b in top_straps), top_straps[0].y0, min(b.x1 for b in top_straps),
                       top_straps[0].y1)
+    shared = dict(top_gate_b=top_straps)
     gates = [("inp", pair.strap("pair", "inp")), ("nc_gate", folding.strap("cas_l")),
              ("en_b", folding.strap("off")), ("en_b_r", folding.strap("off_r")),
              ("en_b_f", folding.strap("fix_n")), ("tail_gate", tail_row.strap("tail")),
@@ -573,8 +575,7 @@ def amplifier(name, ratio, reg, inn_x):
             end = max(bus.y1 for bus in (row.buses[net] for row, net in inner[key]))
             t(strap.y0, end, [(1, strap)] + inner[key], x=x, name=key)
         else:
-            drops = [(1, box) for box in top_straps] if key == "top_gate_b" else [(1, strap)]
-            ports[key] = t(strap.y0, top, drops, x=x, name=key)
+            ports[key] = t(strap.y0, top, [(1, box) for box in shared.get(key, [strap])], x=x, name=key)
         last = x
     inn = pair.strap("pair", "inn")
     ports["inn"] = t(low, inn.y1, [(1, inn)], x_range=(inn_x - 2, inn_x + 2), name="inn")
