@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pledac.toml
-CONFIGS := signoff/pledac.toml signoff/outstage.toml
 CORNER ?= tt
 
 RTL := $(wildcard rtl/*.sv)
@@ -85,5 +84,10 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side, the converter's in front and the output stage's logged and
+# printed after it, so the short one fills the cores that the long SFDR runs leave.
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	signoff run signoff/outstage.toml > build/signoff_outstage.log 2>&1 & stage=$$!; \
+	status=0; signoff run signoff/pledac.toml || status=1; \
+	wait $$stage || status=1; cat build/signoff_outstage.log; exit $$status

@@ -13,10 +13,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pledac.toml"
+# The step and loop rows run at both supply ends of every corner in the sign-off, so at the two
+# supply crossings only start-up and calibration are left.
 CROSSINGS = [
-    ("fast_hot_low", "ff_hot", "vdd=1.71"),
-    ("fast_cold_high", "ff_hot", "temp=-40"),
-    ("slow_cold_high", "ss_cold", "vdd=1.89"),
+    ("fast_hot_low", "ff_hot", "vdd=1.71", ["startup", "calibrate"]),
+    ("fast_cold_high", "ff_hot", "temp=-40", ["step", "loop", "startup", "calibrate"]),
+    ("slow_cold_high", "ss_cold", "vdd=1.89", ["startup", "calibrate"]),
 ]
 BENCHES = {
     "step": ["node_deviation", "settling"],
@@ -50,7 +52,7 @@ def summary(values):
 
 
 def main():
-    jobs = [(crossing, corner, at, bench) for crossing, corner, at in CROSSINGS for bench in BENCHES]
+    jobs = [(crossing, corner, at, bench) for crossing, corner, at, benches in CROSSINGS for bench in benches]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     bad = False

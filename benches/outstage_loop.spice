@@ -2,6 +2,14 @@ PLEDAC output stage boost loops, Tian's probe at codes 0 and 1023, with its bias
 
 .csparam supply = {vdd}
 
+* the blocks around the stage, as schematics
+.include $ROOT/netlist/bias.spice
+.include $ROOT/netlist/unary_source.spice
+.include $ROOT/netlist/binary_array.spice
+.include $ROOT/netlist/latch_driver.spice
+.include $ROOT/netlist/comparator.spice
+.include $ROOT/netlist/pwell_junction.spice
+
 * supply, strap and reference
 vdd vdda 0 {vdd}
 vss vss 0 0

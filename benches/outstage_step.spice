@@ -5,6 +5,14 @@ PLEDAC output stage, zero-to-full-scale step with its bias, cells and latches
 * diodes on the nodes (time step too small, or a crawl past the 20 minute limit).
 .option klu method=gear maxord=2
 
+* the blocks around the stage, as schematics
+.include $ROOT/netlist/bias.spice
+.include $ROOT/netlist/unary_source.spice
+.include $ROOT/netlist/binary_array.spice
+.include $ROOT/netlist/latch_driver.spice
+.include $ROOT/netlist/comparator.spice
+.include $ROOT/netlist/pwell_junction.spice
+
 * supply, strap and reference
 vdd vdda 0 {vdd}
 vss vss 0 0
@@ -179,7 +187,8 @@ let t_before = t0 - 0.1n
 let t_after = t0 + 1.5n
 let t_end = 12n
 
-* node deviation 1.5 ns after t0, worst of the four nodes
+* node deviation, worst of the four nodes from t0 + 1.5 ns until the full-scale code ends with
+* the record, so a node ringing through its old value at 1.5 ns still counts
 let out_diff = v(outp) - v(outn)
 meas tran diff_before find out_diff at=$&t_before
 meas tran diff_final find out_diff at=$&t_end
@@ -188,9 +197,13 @@ let node_dev_mv = 0
 let node_low_v = supply
 foreach node u_p u_n b_p b_n
   meas tran before find v($node) at=$&t_before
-  meas tran after find v($node) at=$&t_after
+  meas tran high max v($node) from=$&t_after to=$&t_end
+  meas tran deep min v($node) from=$&t_after to=$&t_end
   meas tran low min v($node) from=$&t0 to=$&t_end
-  let dev = 1000 * abs(after - before)
+  let dev = 1000 * abs(high - before)
+  if 1000 * abs(deep - before) > dev
+    let dev = 1000 * abs(deep - before)
+  end
   if dev > node_dev_mv
     let node_dev_mv = dev
   end

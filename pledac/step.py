@@ -45,11 +45,24 @@ def check(time, columns):
     return time
 
 
-def step_figures(wave, t_step, supply):
+def node_deviation(time, value, t0, end):
+    """Largest |v - v(before the step)| from t0 + 1.5 ns until the full-scale code ends."""
+    before = np.interp(t0 - BEFORE, time, value)
+    start = t0 + NODE_DELAY
+    inside = (time > start) & (time < end)
+    window = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.max(np.abs(window - before)))
+
+
+def step_figures(wave, t_step, supply, end=None):
+    """end is the instant at which the full-scale code gives way to the next, by default the record's end."""
     time = check(wave["time"], wave)
     t0 = crossing(time, wave["clock"], supply / 2, t_step - EDGE_WINDOW, t_step + EDGE_WINDOW, True)
     if time[-1] < t0 + 4 * NODE_DELAY:
         raise WaveformError("run ends too soon after the step")
+    end = time[-1] if end is None else min(end, time[-1])
+    if end <= t0 + NODE_DELAY:
+        raise WaveformError("the full-scale code ends before the node deviation is taken")
 
     at = lambda name, t: float(np.interp(t, time, wave[name]))
     swing = at("vdiff", time[-1]) - at("vdiff", t0 - BEFORE)
@@ -57,7 +70,7 @@ def step_figures(wave, t_step, supply):
         raise WaveformError(f"differential output moved {abs(swing):.4g} V, under {MINIMUM_SWING} V, "
                             "so the step did not happen")
 
-    node_dev = max(abs(at(name, t0 + NODE_DELAY) - at(name, t0 - BEFORE)) for name in NODES)
+    node_dev = max(node_deviation(time, np.asarray(wave[name]), t0, end) for name in NODES)
     after = time >= t0
     lowest_node = min(float(np.min(np.asarray(wave[name])[after])) for name in NODES)
 

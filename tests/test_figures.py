@@ -92,6 +92,27 @@ def test_step_node_deviation_picks_the_worst_in_both_orders():
         assert result.lowest_node == pytest.approx(0.55, abs=1e-3)
 
 
+def test_step_node_deviation_counts_ringing_after_the_instant():
+    wave, t_step, supply = step_wave()
+    time = wave["time"]
+    after = np.clip(time - t_step, 0.0, None)
+    # zero at t0 + 1.5 ns, 4 mV a quarter period later
+    ring = 4e-3 * np.sin(2 * np.pi * (after - 1.5e-9) / 2e-9) * np.exp(-np.clip(after - 1.5e-9, 0, None) / 5e-9)
+    wave["node_un"] = 0.6 + np.where(time > t_step + 1.5e-9, ring, 0.0)
+    result = step.step_figures(wave, t_step, supply)
+    assert result.node_dev == pytest.approx(4e-3 * math.exp(-0.1), rel=2e-2)
+
+
+def test_step_node_deviation_ends_with_the_full_scale_code():
+    wave, t_step, supply = step_wave()
+    time = wave["time"]
+    wave["node_bp"] = 0.6 + np.where(time > t_step + 10e-9, 0.03, 0.0)
+    assert step.step_figures(wave, t_step, supply).node_dev == pytest.approx(0.03, rel=1e-6)
+    assert step.step_figures(wave, t_step, supply, end=t_step + 9e-9).node_dev == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(WaveformError, match="ends before"):
+        step.step_figures(wave, t_step, supply, end=t_step + 1e-9)
+
+
 def test_step_takes_the_falling_edge():
     wave, t_step, supply = step_wave()
     result = step.step_figures(wave, t_step + 0.4e-9, supply)
