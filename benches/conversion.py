@@ -100,6 +100,10 @@ INNER = {
     "top_gate": "top_gate",
     "topl_gate": "topl_gate",
     "tail_up": "xaup.tail",
+    "mirror": "xaup.mirror",
+    "fold_l": "xaup.fold_l",
+    "fold_r": "xaup.fold_r",
+    "reg": "xaup.reg",
 }
 SWITCHES = [f"{CORE}.sp{k}" for k in range(31)]
 
@@ -163,6 +167,8 @@ def step_figures(folder, header):
     peak = int(np.argmax(np.where(after, wave["gate_up"], -np.inf)))
     at_peak = {name: float(wave[name][peak]) for name in (*NODES, *INNER)}
     margins = headroom.amplifier_headroom(folder, header, supply, at_peak)
+    folding = headroom.folding_figures(wave["time"], headroom.folding_currents(folder, header, wave["time"], wave),
+                                       result.t0)
 
     print(f"swing_v = {result.swing:.4f}")
     print(f"node_dev_mv = {result.node_dev * 1e3:.3f}")
@@ -172,6 +178,11 @@ def step_figures(folder, header):
     print(f"gate_ceiling_v = {margins.ceiling:.4f}")
     print(f"gate_margin_mv = {(margins.ceiling - at_peak['gate_up']) * 1e3:.1f}")
     print(f"tail_headroom_mv = {margins.tail_headroom * 1e3:.1f}")
+    print(f"fold_l_min_ua = {folding.lowest['xcas_l'] * 1e6:.1f}")
+    print(f"fold_r_min_ua = {folding.lowest['xcas_r'] * 1e6:.1f}")
+    print(f"fold_min_ua = {min(folding.lowest.values()) * 1e6:.1f}")
+    print(f"tail_ua = {folding.tail * 1e6:.1f}")
+    print(f"fold_ratio = {folding.ratio:.3f}")
     print(f"v_cn_v = {np.interp(result.t0, wave['time'], wave['v_cn']):.4f}")
     print(f"cascode_vds_min_v = {np.min(wave['cascode_vds'][after]):.4f}")
     for k, instant in enumerate(instants):

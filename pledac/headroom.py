@@ -1,4 +1,4 @@
-"""Headroom of the unary boost amplifier at one instant of a converter run.
+"""Headroom and folding branch currents of the unary boost amplifier in a converter run.
 
 The converter's output stage may be an extraction, whose devices carry other names, so the saturation
 voltages come from an operating point of the amplifier's schematic with every terminal held at the voltage
@@ -9,8 +9,11 @@ import pathlib
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 from .ngspice import run_deck
-from .wrdata import WaveformError
+from .spice_text import wrap
+from .wrdata import WaveformError, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT_DEVICES = ("xpc_r", "xtop_r")
@@ -94,6 +97,120 @@ def amplifier_headroom(folder, header, supply, voltages):
                        lets=saturation_lets(), **{name: voltages[name] for name in TERMINALS})
     vdsat = read_vdsat(run_deck(deck, folder, "headroom"))
     return margins(supply, voltages["tail_up"], vdsat)
+
+
+# folding branch currents over a run
+
+# device: (drain, gate, source, body) as voltage keys of the run
+FOLDING_DEVICES = {"xcas_l": ("mirror", "vb_nc", "fold_l", None), "xcas_r": ("gate_up", "reg", "fold_r", None),
+                   "xtail": ("tail_up", "tail_gate", "supply", "supply")}
+
+REPLAY = """PLEDAC unary boost amplifier devices driven with the run's terminal voltages
+.include {header}
+
+{devices}
+
+{sources}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran {step} {stop} 0 {step}
+{lets}
+wrdata replay.data {columns}
+.endc
+.end
+"""
+
+
+def device_lines(names, amplifier=ROOT / "netlist" / "boost_amp.spice"):
+    """Instance lines of the named devices in the amplifier's schematic, continuations joined."""
+    found = {}
+    for line in _logical_lines(amplifier):
+        words = line.split()
+        if words[0].lower() in names:
+            found[words[0].lower()] = words
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WaveformError(f"{amplifier}: no device {', '.join(missing)}")
+    return found
+
+
+def instance_values(parameters):
+    """ratio=1 reg=0.3 as numbers."""
+    return {key: float(value) for key, value in re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", parameters)}
+
+
+def replay_deck(header, time, voltages, parameters):
+    """Deck that holds each folding device and the tail on sources replaying the run's voltages.
+
+    Each device's channel current (its id) is a function of its terminal voltages, so it is
+    taken alone with ideal sources on every terminal, and the charge currents of the run stay out.
+    """
+    lines = device_lines(FOLDING_DEVICES)
+    values = " ".join(f"{key}={value:g}" for key, value in instance_values(parameters).items())
+    devices, saves, lets, columns, nets = [], [], [], [], set()
+    for name, terminals in FOLDING_DEVICES.items():
+        words = lines[name]
+        nodes = [f"n_{key}" if key else "0" for key in terminals]
+        nets.update(key for key in terminals if key)
+        devices.append(" ".join([f"x{name}", *nodes, *words[5:]]))
+        # A device's own quantities are vectors over a run only when saved before it. The model
+        # gives id positive in normal conduction for either polarity, and the sign is kept, so a
+        # folding cascode that reverses shows a negative current.
+        current = f"@m.x{name}.m{words[5]}[id]"
+        saves.append(current)
+        lets.append(f"let {name} = {current}")
+        columns.append(name)
+    devices.insert(0, f".param {values}")
+    sources = []
+    for key in sorted(nets):
+        points = [f"{moment:.6e} {value:.6e}" for moment, value in zip(time, voltages[key])]
+        sources.append(wrap([f"v{key}", f"n_{key}", "0", "pwl(", *points, ")"]))
+    # The sources' corners are breakpoints, so the solver lands on every sample of the run.
+    step = time[-1] / len(time)
+    return REPLAY.format(header=header, devices="\n".join(devices), sources="\n".join(sources),
+                         saves=" ".join(saves), step=f"{step:.4e}", stop=f"{time[-1]:.6e}", lets="\n".join(lets),
+                         columns=" ".join(columns))
+
+
+def folding_currents(folder, header, time, voltages, parameters=None):
+    """Channel currents of both folding cascodes and the tail of the unary amplifier over the run."""
+    missing = sorted({key for terminals in FOLDING_DEVICES.values() for key in terminals if key} - set(voltages))
+    if missing:
+        raise WaveformError(f"no voltage for {', '.join(missing)}")
+    time = np.asarray(time, dtype=float)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    shifted = time[keep] - time[0]
+    deck = replay_deck(header, shifted, {key: np.asarray(value)[keep] for key, value in voltages.items()},
+                       parameters if parameters is not None else unary_parameters())
+    run_deck(deck, folder, "replay")
+    data = read_wrdata(pathlib.Path(folder) / "replay.data", ["time", *FOLDING_DEVICES])
+    return {name: np.interp(time, data["time"] + time[0], data[name]) for name in FOLDING_DEVICES}
+
+
+@dataclass
+class Folding:
+    lowest: dict
+    ratio: float
+    tail: float
+
+
+def folding_figures(time, currents, t0):
+    """Lowest current of each folding cascode after t0, and the smaller folding branch over the tail
+    just before t0."""
+    time = np.asarray(time, dtype=float)
+    after = time >= t0
+    if not np.any(after) or not np.any(~after):
+        raise WaveformError("the run does not reach both sides of the step")
+    lowest = {name: float(np.min(np.asarray(currents[name])[after])) for name in ("xcas_l", "xcas_r")}
+    before = int(np.nonzero(~after)[0][-1])
+    tail = float(currents["xtail"][before])
+    if tail <= 0:
+        raise WaveformError(f"the tail carries {tail:.3g} A before the step")
+    branch = min(float(currents[name][before]) for name in ("xcas_l", "xcas_r"))
+    return Folding(lowest, branch / tail, tail)
 
 
 # probe names in a schematic or an extracted output stage

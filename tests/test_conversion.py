@@ -183,6 +183,60 @@ def test_headroom_needs_every_terminal(tmp_path):
         headroom.amplifier_headroom(tmp_path, "header.spice", 1.8, {"v_cn": 0.6, "gate_up": 1.4})
 
 
+
+# folding branch currents
+
+def folding_wave(time, right, t0, left=400e-6, tail=550e-6):
+    return {"xcas_l": np.full(time.size, left), "xcas_r": np.where(time < t0, left, right),
+            "xtail": np.full(time.size, tail)}
+
+
+def test_folding_figures_take_the_lowest_after_the_step():
+    time = np.linspace(0, 10e-9, 101)
+    right = 700e-6 - 600e-6 * np.exp(-((time - 6e-9) / 0.5e-9) ** 2)
+    result = headroom.folding_figures(time, folding_wave(time, right, 5e-9, left=700e-6), 5e-9)
+    assert result.lowest["xcas_r"] == pytest.approx(100e-6, rel=1e-3)
+    assert result.lowest["xcas_l"] == pytest.approx(700e-6)
+    assert result.tail == pytest.approx(550e-6)
+    assert result.ratio == pytest.approx(700 / 550)
+
+
+def test_folding_ratio_takes_the_smaller_branch_before_the_step():
+    time = np.linspace(0, 10e-9, 101)
+    currents = folding_wave(time, 660e-6, 5e-9, left=600e-6)
+    currents["xcas_r"] = np.full(time.size, 800e-6)
+    assert headroom.folding_figures(time, currents, 5e-9).ratio == pytest.approx(600 / 550)
+
+
+def test_folding_figures_need_both_sides_of_the_step():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(WaveformError):
+        headroom.folding_figures(time, folding_wave(time, 1e-4, 0.0), -1e-9)
+    with pytest.raises(WaveformError):
+        headroom.folding_figures(time, folding_wave(time, 1e-4, 20e-9), 20e-9)
+    with pytest.raises(WaveformError, match="tail"):
+        headroom.folding_figures(time, folding_wave(time, 1e-4, 5e-9, tail=0.0), 5e-9)
+
+
+def test_replay_deck_takes_the_schematic_devices():
+    time = np.array([0.0, 1e-9, 2e-9])
+    voltages = {key: np.array([0.5, 0.6, 0.7]) for key in
+                ("mirror", "vb_nc", "fold_l", "gate_up", "reg", "fold_r", "tail_up", "tail_gate", "supply")}
+    deck = headroom.replay_deck("header.spice", time, voltages, "ratio=0.2 reg=0.3")
+    assert ".param ratio=0.2 reg=0.3" in deck
+    assert "xxcas_r n_gate_up n_reg n_fold_r 0 sky130_fd_pr__nfet_01v8_lvt w={50*ratio}" in deck
+    assert "xxtail n_tail_up n_tail_gate n_supply n_supply sky130_fd_pr__pfet_01v8" in deck
+    assert "let xcas_l = @m.xxcas_l.msky130_fd_pr__nfet_01v8_lvt[id]" in deck
+    assert "let xtail = @m.xxtail.msky130_fd_pr__pfet_01v8[id]" in deck
+    assert "save @m.xxcas_l." in deck
+    assert "vfold_r n_fold_r 0 pwl( 0.000000e+00 5.000000e-01" in deck
+
+
+def test_folding_currents_need_every_terminal(tmp_path):
+    with pytest.raises(WaveformError, match="no voltage"):
+        headroom.folding_currents(tmp_path, "header.spice", [0.0, 1e-9], {"mirror": [0.8, 0.8]})
+
+
 # probe names
 
 AMPLIFIER = ".subckt boost_amp inp inn out vdda vss params: ratio=1\nxtail tail inp vdda vdda pfet w=1\n.ends\n"
