@@ -21,33 +21,36 @@ BINARY_GATE_RESISTOR = dict(w=0.69, l=0.51)
 
 # boost_amp: (width, length) at ratio 1, or at reg 1 for the regulation stage
 AMP = dict(tail=(500, 0.5), pair=(250, 0.15), sink=(36, 0.18), cascode=(50, 0.25),
-           top=(900, 0.5), out_cascode=(420, 0.2), top_left=(45, 0.5))
+           top=(1400, 0.5), out_cascode=(420, 0.25), top_left=(160, 1))
+# shares of the top source in its four rows, whole fingers at both ratios
+TOP_SPLIT = (100, 420, 320, 560)
 AMP_REG = dict(reg=(8, 0.18), reg_load=(160, 0.5))
 AMP_FIXED = dict(off=(0.42, 0.15), off_r=(0.42, 0.15), fix_n=(1, 0.15), fix_p=(2, 0.15))
 AMP_FINGER = dict(pair=6.25, sink=9)
 FINGER = 10
 UNARY_AMP = dict(ratio=1, reg=1)
 BINARY_AMP = dict(ratio=0.2, reg=0.3)
-AMP_MIN_WIDTH = 22
-# DC lines of the unary amplifier at ff_hot, where its currents are largest (1.7 mA in all, the
-# tail 0.61 mA and each source 0.5 mA). The trunks to the band are 0.4 um, five per supply,
-# 0.85 mA/um.
-AMP_TAIL_BUS = 0.8     # met2 tail buses and met3 trunk, 0.61 mA, 0.76 mA/um
-AMP_VDDA_BUS = 1.2     # met2 under the tail and left source, 1.11 mA, 0.93 mA/um
-AMP_VSS_BUS = 1.8      # met2 under both sinks and the regulation, 1.61 mA, 0.89 mA/um
-AMP_OUT_BUS = 0.6      # met2 out and ptop buses and their met3 trunks, 0.5 mA, 0.83 mA/um
-AMP_SUPPLY_TRUNKS = 5
+AMP_MIN_WIDTH = 23
+# DC lines of the unary amplifier at ff_hot, where its currents are largest (2.8 mA in all, the
+# tail 0.73 mA, the left source 0.95 mA and the top source 0.99 mA). The trunks to the band are
+# 0.4 um, seven per supply, 0.99 mA/um.
+AMP_TAIL_BUS = 0.8     # met2 tail buses and met3 trunk, 0.73 mA, 0.91 mA/um
+AMP_VDDA_BUS = 1.2     # met2 under the tail, and under the left source with a part of the top, 1.18 mA
+AMP_ROW_VDDA = 0.6     # met2 under the other parts of the top source, at most 0.44 mA, 0.73 mA/um
+AMP_VSS_BUS = 3.0      # met2 under both sinks and the regulation, 2.73 mA, 0.91 mA/um
+AMP_OUT_BUS = 1.1      # met2 out, ptop and mirror buses and their met3 trunks, 0.99 mA, 0.9 mA/um
+AMP_SUPPLY_TRUNKS = 7
 
 # enable, tail gate, top source gates and decoupling
 SHARED = dict(enb_p=(0.84, 0.15), enb_n=(0.42, 0.15), en_p=(0.84, 0.15), en_n=(0.42, 0.15),
               tgn=(1, 0.15), tgp=(1, 0.15), tgoff=(1, 0.15),
-              trs=(3, 0.5), tren=(2, 0.15), trd=(60, 0.5), troff=(1, 0.15),
-              tls=(3, 0.5), tlen=(2, 0.15), tld=(3, 0.5), tloff=(1, 0.15))
+              trs=(6, 1), tren=(2, 0.15), trd=(50, 0.5), troff=(1, 0.15),
+              tls=(6, 1), tlen=(2, 0.15), tld=(6, 1), tloff=(1, 0.15))
 # name: (gate net, width, length, finger)
 DECAP_P = dict(dcn=("v_cn", 20, 12, 20), dpc=("vb_pc", 10, 6, 10), dtg=("tail_gate", 10, 6, 10),
                dtop=("top_gate", 10, 6, 10), dtopl=("topl_gate", 4, 4, 4))
 DECAP_N = dict(dnc=("vb_nc", 10, 6, 10))
-SHARED_MIN_WIDTH = 24
+SHARED_MIN_WIDTH = 48
 
 # Electromigration: every line that carries DC current at full scale is at least 1 um wide per
 # mA, counted on one metal alone. A unary node takes 31 cells of 125 uA and the 1 mA keep-alive,
@@ -60,8 +63,8 @@ OUTPUT_BUS = 5.6           # met2, met3 and met4 output lines and riser, 5.25 mA
 CASCODE_COLUMN = 0.5       # 0.43 um met1 strips, two fingers or 0.33 mA each, 0.76 mA/um
 SINK_STUB = 0.8            # three met3 stubs per unary sink, 1 mA, 0.42 mA/um
 VSS_RAIL = 2.4             # met4 rail on the axis, 4.8 um, both halves' sinks, 2.5 mA, 0.52 mA/um
-BAND_SUPPLY = 2.2          # met2 over the amplifiers of one half, 2.04 mA, 0.93 mA/um
-SUPPLY_TRUNK = 1.5         # met3, five on vss (6.6 mA, 0.88 mA/um) and three on vdda (4.1 mA, 0.91 mA/um)
+BAND_SUPPLY = 3.6          # met2 over the amplifiers of one half, 3.37 mA, 0.94 mA/um
+SUPPLY_TRUNK = 1.5         # met3, five on vss (9.2 mA, 0.77 mA/um) and three on vdda (6.7 mA, 0.94 mA/um)
 
 UNARY = 31
 SWITCH_PITCH = SWITCH["w"] / SWITCH["fingers"] + 1.0
@@ -460,7 +463,7 @@ class Trunks:
 
 
 def amplifier(name, ratio, reg, inn_x):
-    """boost_amp in six rows: input pair, NMOS folding branch and four rows of PMOS sources.
+    """boost_amp in seven rows: input pair, NMOS folding branch and five rows of PMOS sources.
 
     The cell's origin is the bottom left corner. The input pair faces the node row below, so
     the inn strap comes out at the bottom near inn_x, and every other input leaves upwards.
@@ -504,40 +507,47 @@ def amplifier(name, ratio, reg, inn_x):
         device("reg", "vss", "reg", "fold_r", kind="nlvt"),
         fixed("off_r", ["reg", "vss"], "en_b"),
         fixed("fix_n", ["out", "vg_fixed"], "en_b"),
-    ], ["mirror", "fold_l", ("vss", AMP_VSS_BUS), "fold_r", ("out", AMP_OUT_BUS), "reg", "vg_fixed"],
+    ], [("mirror", AMP_OUT_BUS), "fold_l", ("vss", AMP_VSS_BUS), "fold_r", ("out", AMP_OUT_BUS), "reg", "vg_fixed"],
         min_width=width)
     n_ring, n_outer = ring(draw, folding.box.grow(margin), "p")
 
-    # sources in one well on vdda; the top source is split over three rows
-    top_count, top_finger = fingers(size["top"][0] / 3, FINGER)
-    top_third = ("top", size["top"][1], top_finger, *alternate(top_count, "vdda", "ptop", "top_gate"))
+    # sources in one well on vdda; the top source is split over four rows
+    def top_part(name, share):
+        count, finger = fingers(snap(size["top"][0] * share / sum(TOP_SPLIT)), FINGER)
+        return (name, size["top"][1], finger, *alternate(count, "vdda", "ptop", "top_gate"))
+
     p_y = n_outer.y1 + well_gap + 0.18 + 0.41 + margin + STRAP_GAP + STRAP
     tail_row = Row(draw, n_x, p_y, "p", [
         device("tail", "vdda", "tail", "tail_gate"),
         fixed("fix_p", ["out", "vg_fixed"], "en"),
-        device("top_left", "vdda", "mirror", "topl_gate"),
-    ], [("tail", AMP_TAIL_BUS), ("vdda", AMP_VDDA_BUS), "mirror", ("out", AMP_OUT_BUS), "vg_fixed"],
+    ], [("tail", AMP_TAIL_BUS), ("vdda", AMP_VDDA_BUS), ("out", AMP_OUT_BUS), "vg_fixed"],
         min_width=width)
     width = max(width, tail_row.box.w)
     cascode_row = Row(draw, n_x, tail_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
-        top_third, device("out_cascode", "ptop", "out", "pc_gate"),
-    ], ["vdda", ("ptop", AMP_OUT_BUS), ("out", AMP_OUT_BUS)], min_width=width)
+        top_part("top", TOP_SPLIT[0]), device("out_cascode", "ptop", "out", "pc_gate"),
+    ], [("vdda", AMP_ROW_VDDA), ("ptop", AMP_OUT_BUS), ("out", AMP_OUT_BUS)], min_width=width)
     load_row = Row(draw, n_x, cascode_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
-        ("top_b",) + top_third[1:], device("reg_load", "vdda", "reg", "top_gate"),
-    ], ["vdda", ("ptop", AMP_OUT_BUS), "reg"], min_width=width)
-    top_row = Row(draw, n_x, load_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
-        ("top_c",) + top_third[1:],
-    ], ["vdda", ("ptop", AMP_OUT_BUS)], min_width=width)
-    sources = tail_row.box.union(cascode_row.box).union(load_row.box).union(top_row.box)
+        top_part("top_b", TOP_SPLIT[1]), device("reg_load", "vdda", "reg", "top_gate"),
+    ], [("vdda", AMP_ROW_VDDA), ("ptop", AMP_OUT_BUS), "reg"], min_width=width)
+    left_row = Row(draw, n_x, load_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
+        top_part("top_c", TOP_SPLIT[2]), device("top_left", "vdda", "mirror", "topl_gate"),
+    ], [("vdda", AMP_VDDA_BUS), ("ptop", AMP_OUT_BUS), ("mirror", AMP_OUT_BUS)], min_width=width)
+    top_row = Row(draw, n_x, left_row.box.y1 + 1.0 + STRAP_GAP + STRAP, "p", [
+        top_part("top_d", TOP_SPLIT[3]),
+    ], [("vdda", AMP_ROW_VDDA), ("ptop", AMP_OUT_BUS)], min_width=width)
+    p_rows = (tail_row, cascode_row, load_row, left_row, top_row)
+    sources = tail_row.box
+    for row in p_rows[1:]:
+        sources = sources.union(row.box)
     p_ring, p_outer = ring(draw, sources.grow(margin), "n")
     # Taps between the rows keep every p-diffusion within 15 um of one.
-    for low_row, high_row in ((tail_row, cascode_row), (cascode_row, load_row), (load_row, top_row)):
+    for low_row, high_row in zip(p_rows, p_rows[1:]):
         y = (low_row.box.y1 + high_row.box.y0) / 2
         tap_strip(draw, Box(p_ring["left"].x1, y - 0.205, p_ring["right"].x0, y + 0.205), "n")
 
     # rings onto their buses
-    for row, net, sides in ((pair, "tail", pair_ring), (folding, "vss", n_ring), (tail_row, "vdda", p_ring),
-                            (cascode_row, "vdda", p_ring), (load_row, "vdda", p_ring), (top_row, "vdda", p_ring)):
+    for row, net, sides in ((pair, "tail", pair_ring), (folding, "vss", n_ring),
+                            *((row, "vdda", p_ring) for row in p_rows)):
         tie_ring(draw, row, net, sides)
 
     # connections between rows
@@ -549,21 +559,21 @@ def amplifier(name, ratio, reg, inn_x):
     # Every gate trunk runs up to the band, so no two may share a track. Taking the straps in
     # order of their right ends and each trunk as far left as it can go finds tracks whenever
     # any assignment exists. The last three only reach a bus of their own cell.
-    # The upper two thirds of the top source take one trunk, which drops on both straps; its track
-    # must lie over both.
-    top_straps = [load_row.strap("top_b"), top_row.strap("top_c")]
+    # The upper three parts of the top source take one trunk, which drops on each strap; its track
+    # must lie over all three.
+    top_straps = [load_row.strap("top_b"), left_row.strap("top_c"), top_row.strap("top_d")]
     shared_gate = Box(max(b.x0 for b in top_straps), top_straps[0].y0, min(b.x1 for b in top_straps),
                       top_straps[0].y1)
     shared = dict(top_gate_b=top_straps)
     gates = [("inp", pair.strap("pair", "inp")), ("nc_gate", folding.strap("cas_l")),
              ("en_b", folding.strap("off")), ("en_b_r", folding.strap("off_r")),
              ("en_b_f", folding.strap("fix_n")), ("tail_gate", tail_row.strap("tail")),
-             ("en", tail_row.strap("fix_p")), ("topl_gate", tail_row.strap("top_left")),
+             ("en", tail_row.strap("fix_p")), ("topl_gate", left_row.strap("top_left")),
              ("top_gate", cascode_row.strap("top")), ("pc_gate", cascode_row.strap("out_cascode")),
              ("top_gate_b", shared_gate), ("top_gate_r", load_row.strap("reg_load")),
              ("mirror", folding.strap("sink")), ("reg", folding.strap("cas_r")),
              ("fold_r", folding.strap("reg"))]
-    inner = dict(mirror=[(folding, "mirror"), (tail_row, "mirror")],
+    inner = dict(mirror=[(folding, "mirror")],
                  reg=[(folding, "reg"), (load_row, "reg")], fold_r=[(folding, "fold_r")])
     edge = TRUNK / 2 + 0.1
     last = -1e9
@@ -581,17 +591,17 @@ def amplifier(name, ratio, reg, inn_x):
     ports["inn"] = t(low, inn.y1, [(1, inn)], x_range=(inn_x - 2, inn_x + 2), name="inn")
     span = (pair_outer.x0 + 0.6, max(pair_outer.x1, n_outer.x1, p_outer.x1) - 0.6)
     for net, rows in (("fold_l", (pair, folding)), ("fold_r", (pair, folding)), ("tail", (pair, tail_row)),
-                      ("ptop", (cascode_row, load_row, top_row))):
+                      ("ptop", (cascode_row, load_row, left_row, top_row)), ("mirror", (folding, left_row))):
         t(rows[0].buses[net].y0, rows[-1].buses[net].y1, [(row, net) for row in rows], span, name=net,
-          width=dict(tail=AMP_TAIL_BUS, ptop=AMP_OUT_BUS).get(net, TRUNK))
+          width=dict(tail=AMP_TAIL_BUS, ptop=AMP_OUT_BUS, mirror=AMP_OUT_BUS).get(net, TRUNK))
     ports["out"] = t(folding.buses["out"].y0, top,
                      [(folding, "out"), (tail_row, "out"), (cascode_row, "out")], span, name="out",
                      width=AMP_OUT_BUS)
     ports["vg_fixed"] = t(folding.buses["vg_fixed"].y0, top, [(folding, "vg_fixed"), (tail_row, "vg_fixed")],
                           span, name="vg_fixed")
     for i in range(AMP_SUPPLY_TRUNKS if ratio >= 1 else 1):
-        ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(tail_row, "vdda"), (cascode_row, "vdda"),
-                              (load_row, "vdda"), (top_row, "vdda")], span, name="vdda")
+        ports[f"vdda{i}"] = t(tail_row.buses["vdda"].y0, top, [(row, "vdda") for row in p_rows], span,
+                              name="vdda")
         ports[f"vss{i}"] = t(folding.buses["vss"].y0, top, [(folding, "vss")], span, name="vss")
     box = Box(0, low, max(p_outer.x1, n_outer.x1, pair_outer.x1) + 0.18 + 0.3, top)
     return draw, box, ports, dict(tail=pair.buses["tail"])
@@ -1064,7 +1074,7 @@ def build():
         t(-top, top, [(pmos, net), (nmos, net), (2, band[net]), (2, band["-" + net])], span, name=net)
     x = t(nmos.buses["vb_tail"].y0, top, [(pmos, "vb_tail"), (nmos, "vb_tail")], span, name="vb_tail")
     labels.append((3, "vb_tail", x, top - 0.3))
-    for net, count in (("vdda", 3), ("vss", 5)):
+    for net, count in (("vdda", 5), ("vss", 7)):
         rows = [pmos, pdecap] if net == "vdda" else [nmos, ndecap]
         drops = [(row, net) for row in rows] + [(2, band[net]), (2, band["-" + net]), (2, rails[net])]
         if net == "vss":

@@ -48,10 +48,12 @@ xmirs4 mir vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4
 xmird mir mir vdda vdda sky130_fd_pr__pfet_01v8 w=16.4 l=1 ad=4.756 as=4.756 pd=33.38 ps=33.38
 
 * vb_pc, 5 LSB through a replica of the output branch's PMOS cascode
-* The resistor drops 0.16 V, which is the V_SD left to the amplifiers' top sources under the
-* cascode (V_DSAT 0.1 V at 0.5 uA/um, sizing/tables/pfet_01v8_L0.5_ss_hot.csv).
-xrp vdda pc_src vss sky130_fd_pr__res_high_po_0p69 l=15
-xpcd vb_pc vb_pc pc_src vdda sky130_fd_pr__pfet_01v8 w=18.2 l=0.2 ad=2.639 as=2.639 pd=19.36 ps=19.36
+* The resistor drops 0.17 V at tt, 0.19 V with the high resistors and 0.13 V at ff_hot, which is
+* the V_SD left to the amplifiers' top sources under the cascode (V_DSAT 0.1 to 0.12 V near
+* 0.55 uA/um, sizing/tables/pfet_01v8_L0.5_*.csv). The replica runs at the cascode's own density,
+* 1.8 uA/um, so the top keeps that V_SD.
+xrp vdda pc_src vss sky130_fd_pr__res_high_po_0p69 l=17
+xpcd vb_pc vb_pc pc_src vdda sky130_fd_pr__pfet_01v8 w=11 l=0.25 ad=1.595 as=1.595 pd=12.16 ps=12.16
 xpcs0 vb_pc vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcs1 vb_pc vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcs2 vb_pc vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,9 +106,12 @@ xrsrc9 stack_src vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.5
 xrsrc10 stack_src vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsrc11 stack_src vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vb_ns, 10 uA
-xnsp vb_ns mir vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnsd vb_ns vb_ns vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vb_ns, PTAT copy of the beta multiplier
+* The amplifiers' top sources hang on this line, so they follow the tails over temperature and
+* resistor corner and the folding branches keep their ratio to the tail (R22).
+xnsp vb_ns ptat_p vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* L=1, as the sinks in the output stage that copy it
+xnsd vb_ns vb_ns vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vb_nc, 20 uA through replicas of the folding cascode and the regulating device
 * The left folding node then sits where the regulated right one does, one V_GS of the

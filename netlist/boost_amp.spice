@@ -47,27 +47,37 @@ xreg reg fold_r vss vss sky130_fd_pr__nfet_01v8_lvt w={8*reg} l=0.18
 xregl reg top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={160*reg} l=0.5
 + ad={23.2*reg} as={23.2*reg+2.9} pd={160*reg+5} ps={160*reg+26}
 
-* output branch, cascoded top at 0.45 mA
-* A full-scale step steers the whole tail (0.55 mA) to one side of the pair. With the mirror load
-* the right folding cascode then carries the output branch's current less the tail's, and at
-* 0.3 mA it cut off: its regulation node collapsed and the gate overshot after the step, which
-* set 44 mV of node deviation at ff_hot in the output stage's step bench (schematic). At 0.45 mA
-* it gave 0.57 mV, and the larger current in both folding cascodes lifts the folding pole from
-* 4.5 to 6.5 GHz at ff_hot.
-* The two devices share about 0.33 V under vdda at ss_hot with the gate at full scale, near
-* 0.5 and 1 uA/um where V_DSAT is about 0.1 V (sizing/tables/pfet_01v8_L0.5_ss_hot.csv). The
-* bias sets the top's V_SD to 0.16 V and the cascode takes the rest.
-xpc_r out pc_gate ptop vdda sky130_fd_pr__pfet_01v8 w={420*ratio} l=0.2
+* output branch, cascoded top at 1.3 times the tail
+* A full-scale step steers the whole tail into inn, and the right folding cascode then carries
+* top_l's current less the tail's. Both sources take their gates from diodes on the PTAT line
+* that also sets the tail, so top_l stays at 1.27 to 1.38 times the tail at every corner and
+* supply end, and the cascode keeps at least a quarter of the tail (R22). Fixed sources at 0.45 mA
+* against a tail of 0.40 to 0.73 mA left it 40 uA at ss_cold and cut it off at the other corners.
+* The two devices share only about 0.35 V under vdda at ss_hot with the gate at full scale. The
+* top grew with its current to 1400 um, so it keeps the former density near 0.55 uA/um. The
+* cascode stays at 420 um, because its drain loads the gate (a 650 um one took the crossover at
+* tt and 1.71 V from 0.67 to 0.57 GHz), so it runs at 1.8 uA/um. At ss_hot V_DSAT is 0.11 V for
+* the top and 0.14 V for the cascode (sizing/tables/pfet_01v8_L0.5_ss_hot.csv,
+* pfet_01v8_L0.25_ss_hot.csv). The bias sets the top's V_SD to 0.13 to 0.19 V and the cascode
+* takes the rest. L=0.25 rather than 0.2 gave the cascode 15% more output resistance at tt, which
+* the DC loop gain needs at the larger current.
+* The top is two devices, because ngspice finds no model bin for a single 1400 um pfet.
+xpc_r out pc_gate ptop vdda sky130_fd_pr__pfet_01v8 w={420*ratio} l=0.25
 + ad={60.9*ratio} as={60.9*ratio+2.9} pd={420*ratio+12} ps={420*ratio+33}
-xtop_r ptop top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={900*ratio} l=0.5
-+ ad={130.5*ratio} as={130.5*ratio+2.9} pd={900*ratio+27} ps={900*ratio+48}
+xtop_r ptop top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={700*ratio} l=0.5
++ ad={101.5*ratio} as={101.5*ratio+2.9} pd={700*ratio+21} ps={700*ratio+42}
+xtop_r2 ptop top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={700*ratio} l=0.5
++ ad={101.5*ratio} as={101.5*ratio+2.9} pd={700*ratio+21} ps={700*ratio+42}
 
 * left branch source
-* The mirror node sits near 0.8 V, so this source needs no cascode and runs dense on its own
+* The mirror node sits near 0.9 V, so this source needs no cascode and runs dense on its own
 * gate line. A copy of the output branch here put 0.4 pF on the mirror node. It carries the output
-* branch's current, so that the two folding cascodes balance.
-xtop_l mirror topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w={45*ratio} l=0.5
-+ ad={6.525*ratio} as={6.525*ratio+2.9} pd={45*ratio+1.4} ps={45*ratio+22}
+* branch's current, so that the two folding cascodes balance. L=1 keeps its ratio to the tail
+* within 1% between 1.71 and 1.89 V, where its V_SD follows vdda. At 3.4 to 5.9 uA/um its V_DSAT
+* is 0.25 V (ss_cold) to 0.44 V (ff_hot) against at least 0.8 V of V_SD
+* (sizing/tables/pfet_01v8_L1_ss_cold.csv, pfet_01v8_L1_ff_hot.csv).
+xtop_l mirror topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w={160*ratio} l=1
++ ad={23.2*ratio} as={23.2*ratio+2.9} pd={160*ratio+5} ps={160*ratio+26}
 
 * disable, output parked on vg_fixed
 xoff mirror en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -136,16 +136,22 @@ xtgp tail_gate en_b vb_tail vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xtgoff tail_gate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtg vdda tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=6 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* top source gates, local diodes at a fifteenth of the sources
-* Each diode takes 30 uA from a sink on vb_ns (the bias block's 10 uA diode at three times).
-xtrs top_sw vb_ns vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* top source gates, local diodes on PTAT sinks
+* Each diode takes three times the bias block's vb_ns current (30 uA at tt), so the sources follow
+* the tails. The sinks are L=1, like the vb_ns diode, to hold that ratio with 0.3 to 0.9 V more
+* V_DS. At 5 uA/um their V_DSAT is 0.13 to 0.21 V (sizing/tables/nfet_01v8_L1_ss_cold.csv,
+* nfet_01v8_L1_ss_hot.csv) against at least 0.29 V at their drains.
+* The left diode is top_l at a 26.7th, at the same density and length. The top diode is 50 um
+* rather than 1400/26.7, because the output branch's top has only 0.13 to 0.19 V of V_SD and
+* gives less than its density suggests. 50 um holds it within 5% of the left source.
+xtrs top_sw vb_ns vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtren top_gate en top_sw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrd top_gate top_gate vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=8.7 as=11.6 pd=61.8 ps=82.4
+xtrd top_gate top_gate vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=7.25 as=10.15 pd=51.5 ps=72.5
 xtroff top_gate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtop vdda top_gate vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=6 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xtls topl_sw vb_ns vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtls topl_sw vb_ns vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtlen topl_gate en topl_sw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtld topl_gate topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtld topl_gate topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtloff topl_gate en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtopl vdda topl_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends outstage
