@@ -121,8 +121,8 @@ xjbn b_n vdda pwell_junction area=63.0 perim=35.6
 
 * sense copy of the amplifiers' output branch at 1/100, for the gate ceiling
 * top_gate is labelled in the drawn stage, so the copy also finds it in an extraction.
-xsense_top sense_ptop xout.top_gate vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xsense_pc vss vb_pc sense_ptop vdda sky130_fd_pr__pfet_01v8 w=4.2 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xsense_top sense_ptop xout.top_gate vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xsense_pc vss vb_pc sense_ptop vdda sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * load, 50 ohm and 2 pF per side to the supply
 rloadp vdda outp 50
