@@ -48,10 +48,10 @@ xmirs4 mir vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4
 xmird mir mir vdda vdda sky130_fd_pr__pfet_01v8 w=16.4 l=1 ad=4.756 as=4.756 pd=33.38 ps=33.38
 
 * vb_pc, 5 LSB through a replica of the output branch's PMOS cascode
-* The resistor drops 0.17 V at tt, 0.19 V with the high resistors and 0.13 V at ff_hot, which is
-* the V_SD left to the amplifiers' top sources under the cascode (V_DSAT 0.1 to 0.12 V near
-* 0.55 uA/um, sizing/tables/pfet_01v8_L0.5_*.csv). The replica runs at the cascode's own density,
-* 1.8 uA/um, so the top keeps that V_SD.
+* The resistor drops 0.16 V at tt, 0.18 to 0.19 V with the high resistors and 0.13 to 0.14 V at
+* ff_hot, which is the V_SD left to the amplifiers' top sources under the cascode (V_DSAT 0.1 to
+* 0.12 V near 0.55 uA/um, sizing/tables/pfet_01v8_L0.5_*.csv). The replica runs at the cascode's
+* own density, 1.8 uA/um at tt, so the top keeps that V_SD.
 xrp vdda pc_src vss sky130_fd_pr__res_high_po_0p69 l=17
 xpcd vb_pc vb_pc pc_src vdda sky130_fd_pr__pfet_01v8 w=11 l=0.25 ad=1.595 as=1.595 pd=12.16 ps=12.16
 xpcs0 vb_pc vb_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -51,8 +51,9 @@ xregl reg top_gate vdda vdda sky130_fd_pr__pfet_01v8 w={160*reg} l=0.5
 * A full-scale step steers the whole tail into inn, and the right folding cascode then carries
 * top_l's current less the tail's. Both sources take their gates from diodes on the PTAT line
 * that also sets the tail, so top_l stays at 1.27 to 1.38 times the tail at every corner and
-* supply end, and the cascode keeps at least a quarter of the tail (R22). Fixed sources at 0.45 mA
-* against a tail of 0.40 to 0.73 mA left it 40 uA at ss_cold and cut it off at the other corners.
+* supply end, and the cascode keeps at least a fifth of the tail after the step (R22). Fixed
+* sources at 0.45 mA against a tail of 0.40 to 0.73 mA left it 40 uA at ss_cold and cut it off at
+* the other corners.
 * The two devices share only about 0.35 V under vdda at ss_hot with the gate at full scale. The
 * top grew with its current to 1400 um, so it keeps the former density near 0.55 uA/um. The
 * cascode stays at 420 um, because its drain loads the gate (a 650 um one took the crossover at
