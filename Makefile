@@ -23,10 +23,10 @@ $(VVP): $(RTL)
 	iverilog -g2012 -s pledac_cosim -o $@ $(RTL)
 
 # generated netlists and bench sources
-$(CORE) &: netlist/gen_core.py
+$(CORE) &: netlist/gen_core.py pledac/floorplan.py $(GDS)
 	$(PYTHON) netlist/gen_core.py
 
-$(STIMULUS) &: benches/gen_stimulus.py
+$(STIMULUS) &: benches/gen_stimulus.py pledac/floorplan.py $(GDS)
 	$(PYTHON) benches/gen_stimulus.py
 
 # output stage layout, and its picture (KLayout's Python renders it)

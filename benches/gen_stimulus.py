@@ -194,10 +194,11 @@ def latch_bench():
         low, high = ("0", "{vdd}") if j % 2 == 0 else ("{vdd}", "0")
         lines += [f"vd{j} ds{j} 0 pulse({low} {high} {start * 1e9:.4f}n 100p 100p 4.9n 10n)", f"rd{j} ds{j} d{j} 1k"]
     lines += ["", "* latches on their tree leaves, each output on its steering switch gate and wire"]
+    fan_in = floorplan.fan_in(floorplan.switch_pins())
     for j in range(floorplan.LATCHES):
         unary = j < 31
         width = 2 if unary else BINARY_SWITCH_WIDTHS[j - 31]
-        lengths = floorplan.LATCH_TO_PAIR_UM if unary else floorplan.BINARY_LATCH_TO_PAIR_UM
+        lengths = fan_in[f"sp{j}"] if unary else floorplan.BINARY_LATCH_TO_PAIR_UM
         geometry = f"w={width} l=0.15 ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
         lines += [f"xlat{j} d{j} {floorplan.clock_leaf(j)[-1]} sp{j} sn{j} vdda vss latch_driver",
                   f"xswp{j} vsw sp{j} vsw vss sky130_fd_pr__nfet_01v8 {geometry}",

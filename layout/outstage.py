@@ -90,6 +90,9 @@ SD = 0.33          # source/drain column between gates
 STRAP_GAP = 0.16   # diffusion to gate strap poly
 STRAP = 0.33       # gate strap poly height
 TRUNK = 0.4        # vertical met3 connection width
+JOIN_BAR = 0.8     # met1 bar between the two gate straps of a cascode
+GATE_JOG = 0.75    # sp and sn lines half a pair pitch apart
+SOURCE_JOG_Y = 2.2
 
 
 def snap(value):
@@ -163,6 +166,7 @@ class Drawing:
         for i in range(nx):
             for j in range(ny):
                 self.box(layer, x + i * pitch, y + j * pitch, x + i * pitch + size, y + j * pitch + size)
+        return nx * ny
 
     def stack(self, low, high, area, pad=True):
         """Metal on every level from low to high over area, joined by cut arrays."""
@@ -198,17 +202,24 @@ class Mos:
     """A row of fingers on one diffusion, with gate straps and met1 strips on every column.
 
     cols names the net of each source/drain column and gates the net of each finger. The
-    first gate net is strapped below the diffusion, a second one above it.
+    first gate net is strapped below the diffusion, a second one above it. With both_ends, a
+    single gate net is strapped on both sides and the straps are joined beyond the right end.
     """
 
-    def __init__(self, draw, x, y, kind, lengths, finger, cols, gates, top_room=0.0, column=SD):
+    def __init__(self, draw, x, y, kind, lengths, finger, cols, gates, top_room=0.0, column=SD,
+                 both_ends=False):
         if isinstance(lengths, (int, float)):
             lengths = [lengths] * len(gates)
         self.gate_nets = list(dict.fromkeys(gates))
         self.strips = []
         self.straps = {}
+        self.gate_contacts = 0
         bottom = self.gate_nets[0]
         top = self.gate_nets[1] if len(self.gate_nets) > 1 else None
+        if both_ends:
+            if top is not None:
+                raise ValueError("both_ends takes a single gate net")
+            top = bottom
 
         # columns and fingers
         col_x = [x]
@@ -222,7 +233,7 @@ class Mos:
         if kind == "nlvt":
             draw.box("lvtn", self.diff.grow(0.18))
         # a strap that passes the other device's gate ends needs poly spacing beyond them
-        gap = STRAP_GAP if top is None else 0.13 + 0.21
+        gap = STRAP_GAP if top in (None, bottom) else 0.13 + 0.21
         strap_low = y - gap - STRAP
         strap_high = y1 + gap + STRAP
         for i, (length, net) in enumerate(zip(lengths, gates)):
@@ -232,6 +243,7 @@ class Mos:
             draw.box("poly", px, low, px + length, high)
 
         # straps
+        ends = {}
         for net, side in ((bottom, -1), (top, 1)):
             if net is None:
                 continue
@@ -247,11 +259,19 @@ class Mos:
                 poly = Box(span_x0, y1 + gap, span_x1, strap_high)
             draw.box("poly", poly)
             contact = Box(poly.x0 + 0.08, poly.y0 + 0.08, poly.x1 - 0.08, poly.y1 - 0.08)
-            draw.cuts("licon", contact, 0.17, 0.17, 0.0, 0.0)
+            self.gate_contacts += draw.cuts("licon", contact, 0.17, 0.17, 0.0, 0.0)
             draw.box("npc", contact.grow(0.1))
             li = draw.box("li", contact.x0 - 0.08, contact.y0, contact.x1 + 0.08, contact.y1)
             draw.cuts("mcon", li, 0.17, 0.19, 0.06, 0.0)
-            self.straps[net] = draw.box("met1", li.x0, contact.y0 - 0.06, li.x1, contact.y1 + 0.06)
+            ends[side] = draw.box("met1", li.x0, contact.y0 - 0.06, li.x1, contact.y1 + 0.06)
+            self.straps.setdefault(net, ends[side])
+
+        # met1 bar beyond the last column that joins the two straps of one gate
+        join = None
+        if both_ends:
+            join = draw.box("met1", x1 + 0.3, ends[-1].y0, x1 + 0.3 + JOIN_BAR, ends[1].y1)
+            for strap in ends.values():
+                draw.box("met1", strap.x0, strap.y0, join.x1, strap.y1)
 
         # source and drain strips
         strip_low = y - 0.02
@@ -268,7 +288,7 @@ class Mos:
             draw.cuts("mcon", li, 0.17, 0.19, 0.0, min(0.06, (li.h - 0.17) / 2))
             self.strips.append((net, draw.box("met1", cx - half, strip_low, cx + half, strip_high)))
 
-        self.box = Box(x, strap_low, x1, strap_high if top else strip_high)
+        self.box = Box(x, strap_low, join.x1 if join else x1, strap_high if top else strip_high)
 
     def terminals(self, net):
         return [strip for name, strip in self.strips if name == net]
@@ -367,7 +387,7 @@ class Row:
     """
 
     def __init__(self, draw, x, y, kind, parts, buses, gap=1.0, bus=0.4, bus_space=0.25, min_width=0.0,
-                 column=SD, bus_start=0.05):
+                 column=SD, bus_start=0.05, both_ends=False):
         self.draw = draw
         buses = [(b, bus) if isinstance(b, str) else b for b in buses]
         need = sum(h for _, h in buses) + bus_space * (len(buses) - 1) + 2 * bus_start
@@ -382,7 +402,7 @@ class Row:
             name, lengths, finger, cols, gates = part[:5]
             room = max(0.02, need - finger)
             device = Mos(draw, cursor, y, part[5] if len(part) > 5 else kind, lengths, finger, cols, gates,
-                         top_room=room, column=column)
+                         top_room=room, column=column, both_ends=both_ends)
             if len(device.gate_nets) > 1 and finger < need:
                 raise ValueError(f"{name}: {finger} um fingers leave no room for {len(buses)} buses")
             self.devices[name] = device
@@ -598,11 +618,14 @@ def amplifier(name, ratio, reg, inn_x):
 
 
 def pocket(draw, x, y, size, node, buses):
-    """An lvt cascode in its own p-well, with a p-tap ring on the node; returns the well hole."""
+    """An lvt cascode in its own p-well, with a p-tap ring on the node; returns the well hole.
+
+    Every finger is contacted at both ends, which leaves a twelfth of its poly resistance (R24).
+    """
     count, finger = fingers(size["w"], size["finger"])
     cols, gates = alternate(count, node, "out", "gate")
     row = Row(draw, x, y, "nlvt", [("cascode", size["l"], finger, cols, gates)], buses, bus_space=0.5,
-              column=CASCODE_COLUMN, bus_start=0.15)
+              column=CASCODE_COLUMN, bus_start=0.15, both_ends=True)
     sides, outer = ring(draw, row.box.grow(0.5), "p")
     tie_ring(draw, row, node, sides)
     return row, outer.grow(0.3)
@@ -698,7 +721,8 @@ def contact_row(draw, x, y, metal_low, metal_high):
 
 def switch_half(draw, x, dummy, strip):
     """The upper switch of one pair: two fingers on a shared drain, the drain's way up to the node
-    bus and the gate's to its line. The source row on the axis is drawn by the top cell."""
+    bus and the gate's up to met4. The source row on the axis and the gate lines are drawn by the
+    top cell."""
     width, length = SWITCH["w"] / SWITCH["fingers"], SWITCH["l"]
     gate_low, drain, gate_high, outer = switch_rows()
     draw.box("diff", x, 0, x + width, outer + 0.23)
@@ -714,7 +738,10 @@ def switch_half(draw, x, dummy, strip):
     draw.box("met1", bar, drain - 0.065, bar + 0.33, drain + 0.235)
     draw.box("via1", bar + 0.09, drain + 0.01, bar + 0.24, drain + 0.16)
     line = x + width + 0.205
-    draw.box("met2", line, drain - 0.065, line + 0.32, strip.y1)
+    if dummy:
+        draw.box("met2", line, drain - 0.065, line + 0.32, strip.y1)
+    else:
+        draw.stack(2, 4, Box(line, drain - 0.065, line + 0.32, drain + 0.335))
 
     # drain to the node bus on met3, source to its line in the middle
     contact_row(draw, x, drain, drain - 0.06, drain + 0.23)
@@ -910,11 +937,6 @@ def half(name):
             elif port == "out":
                 draw.box("met3", x - TRUNK / 2, amp["box"].y1 - 0.1, x + TRUNK / 2, top)
 
-    # switch gate lines to the top edge
-    for k in range(UNARY):
-        x = pair_x(k) + SWITCH["w"] / SWITCH["fingers"] + 0.205
-        draw.box("met2", x, strip.y1, x + 0.32, top)
-
     # output riser on met4 to the top edge
     out_riser = draw.box("met4", riser_x, out_low, riser_x + OUTPUT_BUS, top)
     info["out_riser"] = out_riser
@@ -976,28 +998,44 @@ def build():
     top = info["top"]
     labels = []
 
-    # source row of every switch pair, on the axis
+    # source row of every switch pair, on the axis, and the lines of each pair to the top edge
     strip = info["tap_strip"]
     width = SWITCH["w"] / SWITCH["fingers"]
+    gate_y = switch_rows()[1] + 0.135
     for k in range(-1, UNARY + 1):
         x = pair_x(k)
         middle = x + width / 2
         contact_row(draw, x, -0.085, -0.145, 0.145)
         draw.box("via1", middle - 0.075, -0.075, middle + 0.075, 0.075)
-        dummy = k in (-1, UNARY)
-        draw.box("met2", middle - 0.16, -0.16, middle + 0.16, strip.y1 if dummy else top)
-        # The source line runs on across the n half, so each sn line has the same neighbours as
-        # its sp line, cs{k} and cs{k+1}. A complementary pair of gate edges then kicks each source
-        # line by equal and opposite charges. With a vss line here instead, only the sp edges
-        # kicked the source lines (7.3 fF each), the converter's rising and falling transitions
-        # differed, and the SFDR at tt fell to 47.9 dB on the second harmonic's image.
-        draw.box("met2", middle - 0.16, -strip.y0 + 0.3 if dummy else -top, middle + 0.16, 0)
-        if dummy:
+        if k in (-1, UNARY):
+            draw.box("met2", middle - 0.16, -0.16, middle + 0.16, strip.y1)
+            draw.box("met2", middle - 0.16, -strip.y0 + 0.3, middle + 0.16, 0)
             draw.box("via1", middle - 0.075, strip.cy - 0.075, middle + 0.075, strip.cy + 0.075)
-        else:
-            gate = x + width + 0.365
-            labels += [(2, f"cs{k}", middle, top - 0.2), (2, f"sp{k}", gate, top - 0.2),
-                       (2, f"sn{k}", gate, -top + 0.2)]
+            continue
+
+        # The sp and sn lines leave side by side on met4, with the source line on met2 midway
+        # under them. The two gate lines have the same shape turned half a turn about the gate:
+        # a jog from the gate's pad and a run from below the axis to the top edge. Each then has
+        # the same length, a gate line of the next pair on its far side and the source line at
+        # the same distance, so a complementary pair of edges kicks the source line by equal and
+        # opposite charges. With only the sp line beside it (7.3 fF), the converter's rising and
+        # falling transitions differed and the SFDR at tt fell to 47.9 dB.
+        gate = x + width + 0.365
+        draw.box("met2", middle - 0.16, -switch_rows()[3] - 0.23, middle + 0.16, 0)
+        draw.wire("met2", 0.32, [(middle, 0), (middle, SOURCE_JOG_Y), (gate, SOURCE_JOG_Y)])
+        draw.box("met2", gate - 0.16, SOURCE_JOG_Y, gate + 0.16, top)
+        for sign, name in ((-1, "sp"), (1, "sn")):
+            line = gate + sign * GATE_JOG
+            draw.box("met4", line - 0.15, -gate_y - 0.15, line + 0.15, top)
+            draw.wire("met4", 0.3, [(gate, -sign * gate_y), (line, -sign * gate_y)])
+            labels.append((4, f"{name}{k}", line, top - 0.3))
+        labels.append((2, f"cs{k}", gate, top - 0.2))
+
+    # vss lines beyond the row's ends, so that the outer gate lines have neighbours like the rest
+    for line in (pair_x(0) + width + 0.365 + GATE_JOG - SWITCH_PITCH,
+                 pair_x(UNARY - 1) + width + 0.365 - GATE_JOG + SWITCH_PITCH):
+        draw.box("met4", line - 0.15, -gate_y - 0.15, line + 0.15, top)
+        draw.stack(1, 4, Box(line - 0.2, strip.y0, line + 0.2, strip.y1))
 
     # rails on the axis
     x0 = info["row_end"] + 0.5 + JOG + 0.5

@@ -33,12 +33,14 @@ def wire(net, lengths):
 
 
 def wire_loads():
+    lengths = floorplan.fan_in(floorplan.switch_pins())
     lines = ["* wire estimates from the floorplan (pledac/floorplan.py), second metal at 0.2 fF/um",
-             "* cells to their switch pairs"]
-    lines += [wire(f"cs{k}", floorplan.CELL_TO_PAIR_UM) for k in range(UNARY)]
-    lines.append("* latches to their switch gates")
+             "* cells to their switch pairs, each from its drawn pin across to its column"]
+    lines += [wire(f"cs{k}", lengths[f"cs{k}"]) for k in range(UNARY)]
+    lines.append("* latches to their switch gates, sp and sn of a pair side by side, every pair meandered")
+    lines.append("* to the length of the outermost pairs")
     for k in range(UNARY):
-        lines += [wire(f"sp{k}", floorplan.LATCH_TO_PAIR_UM), wire(f"sn{k}", floorplan.LATCH_TO_PAIR_UM)]
+        lines += [wire(f"sp{k}", lengths[f"sp{k}"]), wire(f"sn{k}", lengths[f"sn{k}"])]
     for i in range(BINARY):
         lines += [wire(f"bdp{i}", floorplan.BINARY_LATCH_TO_PAIR_UM),
                   wire(f"bdn{i}", floorplan.BINARY_LATCH_TO_PAIR_UM)]
