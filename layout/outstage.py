@@ -1016,10 +1016,10 @@ def build():
         # The sp and sn lines leave side by side on met4, with the source line on met2 midway
         # under them. The two gate lines have the same shape turned half a turn about the gate:
         # a jog from the gate's pad and a run from below the axis to the top edge. Each then has
-        # the same length, a gate line of the next pair on its far side and the source line at
-        # the same distance, so a complementary pair of edges kicks the source line by equal and
-        # opposite charges. With only the sp line beside it (7.3 fF), the converter's rising and
-        # falling transitions differed and the SFDR at tt fell to 47.9 dB.
+        # the same length, a vss shield on its far side and the source line at the same
+        # distance, so a complementary pair of edges kicks the source line by equal and opposite
+        # charges. With only the sp line beside it (7.3 fF), the converter's rising and falling
+        # transitions differed and the SFDR at tt fell to 47.9 dB.
         gate = x + width + 0.365
         draw.box("met2", middle - 0.16, -switch_rows()[3] - 0.23, middle + 0.16, 0)
         draw.wire("met2", 0.32, [(middle, 0), (middle, SOURCE_JOG_Y), (gate, SOURCE_JOG_Y)])
@@ -1031,11 +1031,15 @@ def build():
             labels.append((4, f"{name}{k}", line, top - 0.3))
         labels.append((2, f"cs{k}", gate, top - 0.2))
 
-    # vss lines beyond the row's ends, so that the outer gate lines have neighbours like the rest
-    for line in (pair_x(0) + width + 0.365 + GATE_JOG - SWITCH_PITCH,
-                 pair_x(UNARY - 1) + width + 0.365 - GATE_JOG + SWITCH_PITCH):
+    # Shields on vss between the pairs and beyond the row's ends, tied to the tap strip. Without
+    # them each gate line saw the next pair's line of the other polarity, so its delay followed
+    # the neighbour's code; in the step, where every neighbour moves, the two end lines switched
+    # 10 ps before the rest.
+    for k in range(UNARY + 1):
+        line = pair_x(k) + width + 0.365 - 2 * GATE_JOG
         draw.box("met4", line - 0.15, -gate_y - 0.15, line + 0.15, top)
-        draw.stack(1, 4, Box(line - 0.2, strip.y0, line + 0.2, strip.y1))
+        # the last one lands on the end dummy's source line, which has its own via to the strip
+        draw.stack(2 if k == UNARY else 1, 4, Box(line - 0.2, strip.y0, line + 0.2, strip.y1))
 
     # rails on the axis
     x0 = info["row_end"] + 0.5 + JOG + 0.5
