@@ -76,10 +76,13 @@ xsn30 u_n sn30 cs30 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.
 * output cascodes
 * Each lvt cascode sits in its own isolated p-well in deep n-well with the body tied to its
 * source, and the layout must draw that well.
-* Unary 300 um as 30 fingers of 10 um: 2.5 to 16 uA/um between keep-alive and full scale puts
-* the gate 0.71 V above the node at ss_hot (sizing/tables/nfet_01v8_lvt_L0.15_ss_hot.csv), which
-* leaves the amplifier's cascoded top 0.33 V under vdda. At 100 um it was 0.83 V.
-* Binary 20 um, 12 to 25 uA/um, for the same reason.
+* Unary 360 um as 30 fingers of 12 um, 2.8 uA/um on the 1 mA keep-alive and 13.5 uA/um at full
+* scale (4.875 mA). At ss_hot the full-scale density needs V_GS 0.73 V at V_DS 0.3 V and 0.78 V at
+* 0.1 V (sizing/tables/nfet_01v8_lvt_L0.15_ss_hot.csv), so the gate stays near 0.75 V above the
+* node and under the amplifier's ceiling, which its cascoded top holds about 0.33 V below vdda.
+* At 100 um the full-scale V_GS was 0.83 V. Each finger is contacted at both ends.
+* Binary 30 um as 3 fingers of 10 um, 8.3 to 12.3 uA/um between its 0.25 mA keep-alive and full
+* scale, so its gate needs less than the unary one (0.73 V at ss_hot and V_DS 0.3 V).
 xcup outp gate_up u_p u_p sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 ad=52.2 as=55.1 pd=370.4 ps=391
 xcun outn gate_un u_n u_n sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 ad=52.2 as=55.1 pd=370.4 ps=391
 xcbp outp gate_bp b_p b_p sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=4.35 as=5.8 pd=30.87 ps=41.16
