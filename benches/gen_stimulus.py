@@ -198,7 +198,7 @@ def latch_bench():
     for j in range(floorplan.LATCHES):
         unary = j < 31
         width = 2 if unary else BINARY_SWITCH_WIDTHS[j - 31]
-        lengths = fan_in[f"sp{j}"] if unary else floorplan.BINARY_LATCH_TO_PAIR_UM
+        lengths = fan_in[f"sp{j}"] if unary else floorplan.binary_latch(fan_in)
         geometry = f"w={width} l=0.15 ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
         lines += [f"xlat{j} d{j} {floorplan.clock_leaf(j)[-1]} sp{j} sn{j} vdda vss latch_driver",
                   f"xswp{j} vsw sp{j} vsw vss sky130_fd_pr__nfet_01v8 {geometry}",

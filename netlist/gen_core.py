@@ -41,9 +41,9 @@ def wire_loads():
     lines.append("* to the length of the outermost pairs")
     for k in range(UNARY):
         lines += [wire(f"sp{k}", lengths[f"sp{k}"]), wire(f"sn{k}", lengths[f"sn{k}"])]
+    binary = floorplan.binary_latch(lengths)
     for i in range(BINARY):
-        lines += [wire(f"bdp{i}", floorplan.BINARY_LATCH_TO_PAIR_UM),
-                  wire(f"bdn{i}", floorplan.BINARY_LATCH_TO_PAIR_UM)]
+        lines += [wire(f"bdp{i}", binary), wire(f"bdn{i}", binary)]
     lines.append("* binary nodes to their cascodes")
     lines += [wire("b_p", floorplan.BINARY_NODE_UM), wire("b_n", floorplan.BINARY_NODE_UM)]
     return lines

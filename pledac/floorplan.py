@@ -33,8 +33,8 @@ WIRE_FF_PER_UM = 0.2
 CLOCK_LEVELS = [(4, 162.0), (3, 36.0), (3, 12.0)]
 
 # Point-to-point nets, length outside and inside the output stage. The inside part is dropped once
-# the output stage is extracted. The unary lines have lengths of their own, from fan_in().
-BINARY_LATCH_TO_PAIR_UM = (40.0, 0.0)
+# the output stage is extracted. The unary and binary switch lines have lengths of their own, from
+# fan_in() and binary_latch().
 BINARY_NODE_UM = (200.0, 30.0)
 
 
@@ -81,6 +81,16 @@ def fan_in(pins, count=UNARY):
     for k, (_, inside) in routes.items():
         lengths[f"sp{k}"] = lengths[f"sn{k}"] = (matched, inside)
     return lengths
+
+
+def binary_latch(lengths):
+    """Binary latch lines, meandered to a unary line's whole length outside and inside the stage.
+
+    The binary switches are small, so with shorter lines the binary pairs moved 45 ps before the
+    unary ones at tt.
+    """
+    outside, inside = lengths["sp0"]
+    return (outside + inside, 0.0)
 
 
 def clock_leaf(position):
