@@ -1021,6 +1021,7 @@ def build():
         # charges. With only the sp line beside it (7.3 fF), the converter's rising and falling
         # transitions differed and the SFDR at tt fell to 47.9 dB.
         gate = x + width + 0.365
+        # the n switch's outer source row
         draw.box("met2", middle - 0.16, -switch_rows()[3] - 0.23, middle + 0.16, 0)
         draw.wire("met2", 0.32, [(middle, 0), (middle, SOURCE_JOG_Y), (gate, SOURCE_JOG_Y)])
         draw.box("met2", gate - 0.16, SOURCE_JOG_Y, gate + 0.16, top)

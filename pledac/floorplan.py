@@ -65,8 +65,8 @@ def fan_in(pins, count=UNARY):
     Each line rises from its pin to its row and runs across to its cell's column. The sp and sn
     lines of a pair are routed side by side from the middle of the pair, and every pair is
     meandered to the longest pair's length. Unmatched, the outer pairs' 27 fF more on the latch
-    outputs spread the switching instants over 94 to 111 ps at tt. Inside the stage each line
-    runs from the switch row on the axis to its pin.
+    outputs spread the switching instants over 94 to 111 ps at tt, with the latch drivers of the
+    time. Inside the stage each line runs from the switch row on the axis to its pin.
     """
     middle = count // 2
     centre = (pins[f"sp{middle}"][0] + pins[f"sn{middle}"][0]) / 2
