@@ -235,3 +235,47 @@ convergence run that the README describes.
 drawing, the output stage's step found no operating point (time step too small), which counts as a crash,
 not a catch. Fix: that fault stays with LVS, and the bench's fault shorts the unary gate resistors, which
 keeps every node defined.
+
+## Supply ends, pins and gate resistance
+
+**Folding cascode cut off after a full-scale step.** The right folding cascode carries I(top_l) + I(inp) −
+I(inn), and a 100 to 150 mV node dip steers the whole tail to one side, so it fell to I(top_l) − I(tail).
+The tail came from the PTAT replica and the tops from the fixed reference, and the tops lost V_DS at 1.71 V,
+so ff at 85 °C and 1.71 V gave 8.55 mV of node deviation. Fix: the vb_ns diode that feeds the top-gate
+diodes hangs on the PTAT line, so every top follows the tail, at 1.3 times it (1.30 to 1.35 over the corners
+and supply ends), and top_l is 160 um at L=1 so that its current moves about 1% between 1.71 and 1.89 V. The
+output branch's top went to 1400 um (two 700 um devices, since the kit has no model bin for one 1400 um
+pfet) and its cascode to L=0.25 to keep their headroom at the larger current. The step at ff, 85 °C,
+1.71 V went from 8.55 to 1.84 mV, and the right folding cascode kept 83 to 429 uA after the step over the
+four corners and both supply ends (step bench on the extracted stage, commit da2a947).
+Three attempts on the DC loop gain that the larger current costs are in `signoff/pending`
+(`boost_loop_gain`).
+
+**Building the larger amplifier.** A 1400 um pfet found no model bin ("Error on line 31460"), so it is two
+devices. The layout script then reported that the unary amplifier ran into the output riser with top_l in the
+tail row, that the binary amplifier had no track for its en gate trunk and that the shared column had no track
+for vss. Fix: top_l on a row of its own, and the amplifier and shared-column widths recomputed.
+
+**Headroom figures read the last point.** `@m...[id]` read after `tran` gives one value, so the folding
+currents first came out constant, and ngspice gives a conducting pfet's `id` as positive, so a sign flip made
+the tail read negative. Fix: the currents are saved before `tran`, with no sign flip. A step run also failed
+once because the amplifier's netlist was edited while the run was going, since the bench reads it again for
+its headroom operating point at the end.
+
+**Switching spread with per-cell line lengths.** With the sp and sn pins brought to the top edge and each cell's
+outside line sized from its own pin to its latch column, the spread at tt was 111 ps at 1.71 V and 94 ps at
+1.89 V. Matched lengths (each pair meandered to the longest route, 165 um) gave 14.1 and 11.3 ps, with cell 0
+switching 10 ps early because its neighbour was a static line where every other pair had a switching one, a
+delay that would follow the code. Fix: a vss shield on the fourth metal between neighbouring pairs and beyond
+both ends of the row. The spread is 0.51 and 0.45 ps at tt (step bench on the extracted stage, commit 793bd63).
+
+**Latch drivers on the matched lines.** With about 55 fF on each output instead of 10 fF, switching came 116 ps
+later and the node at tt and 1.71 V was still ringing at t0 + 1.5 ns (8.60 mV). Fix: output inverters three
+times and the keeper, write pair, tail and clock inverter twice their old size, so the write-to-keeper ratio is
+kept (worst latch delay 0.29 ns in `latch_tran` at tt, schematic). The binary pairs then switched 45 ps before the unary ones (52 ps of
+skew in `latch_tran`), so their lines are meandered to a unary line's length (8.6 ps).
+
+**Layout checks after the pin change.** Removing the n half's source line left the n switch's outer source row
+open (129 nfets against 98 in LVS), the gate stack's pad came 0.395 um from a wide third-metal shape (0.4 um
+needed) and the last shield's via merged with the end dummy's. Fix: a short second-metal stub over that row,
+the stack moved down 0.025 um, and the last shield tied through second metal onto the dummy's source line.
