@@ -74,6 +74,7 @@ save {saves}
 tran 100p {stop} 0 {max_step}
 {lets}
 wrdata {name}.data {columns}
+rusage all
 .endc
 .end
 """
