@@ -24,6 +24,11 @@ DECODED = numbered("therm", 31) + numbered("bin", 5)
 
 EDGE = 100e-12
 OUTPUT_RESISTANCE = "1k"
+
+# The decoded bits change on a grid of half an edge, so the PWL corners of different bits coincide.
+# With each bit's own delay, 11 ps apart, a period held about 70 corners, some 3 ps apart, and ngspice
+# cuts its step to a tenth of the gap after every corner.
+BREAKPOINT_GRID = EDGE / 2
 # d_cosim and its input bridge took 11 ps before a change left the logic, kept for the other outputs
 BRIDGE_DELAY = 11e-12
 
@@ -148,11 +153,24 @@ def pwl(changes, delay):
     return text
 
 
+def bench_delay(index):
+    """Decoder delay of bit index on the grid of half an edge, still spread from 0.6 to 1.0 ns."""
+    return round(decoder_delay(index) / BREAKPOINT_GRID) * BREAKPOINT_GRID
+
+
 def sources(changes):
-    """SPICE lines that drive every logic pin of pledac from the recording."""
-    lines = []
+    """SPICE lines that drive every logic pin of pledac from the recording.
+
+    A pin that holds one level through the run hangs on a shared supply through its own resistor.
+    """
+    lines = ["vlogic_high logic_high 0 {vdd}"]
     for name in SIGNALS:
-        delay = decoder_delay(DECODED.index(name)) if name in DECODED else BRIDGE_DELAY + EDGE / 2
-        lines.append(wrap([f"vlogic_{name}", f"drive_{name}", "0", "pwl("] + pwl(changes[name], delay) + [")"]))
-        lines.append(f"rlogic_{name} drive_{name} {name} {OUTPUT_RESISTANCE}")
+        delay = bench_delay(DECODED.index(name)) if name in DECODED else BRIDGE_DELAY + EDGE / 2
+        points = pwl(changes[name], delay)
+        if len(points) == 1:
+            drive = "logic_high" if points[0].endswith("{vdd}") else "0"
+        else:
+            drive = f"drive_{name}"
+            lines.append(wrap([f"vlogic_{name}", drive, "0", "pwl("] + points + [")"]))
+        lines.append(f"rlogic_{name} {drive} {name} {OUTPUT_RESISTANCE}")
     return "\n".join(lines)
