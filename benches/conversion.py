@@ -27,11 +27,14 @@ CORE = "xdut.xcore"
 # set: at reltol 1e-3 the settling time, the last exit from a band of 0.39 mV, moved by 7%, and the
 # SFDR by 1.6 dB. Their tight set keeps the absolute tolerances: with abstol 1e-14 and vntol 1e-8 as
 # well, the tight SFDR run on the extracted stage stopped at 356 ns (time step too small).
+# The SFDR run alone takes trtol 4, which nearly halves its time points, and the SFDR at tt moved by
+# 0.05 dB. Note that trtol 7 moved it by 0.6 dB, and so did abstol 1e-12 with vntol 1e-6 at trtol 3.
 COARSE = ".options reltol=1e-3 abstol=1e-12 vntol=1e-6 trtol=1 klu"
 FINE = ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=1 klu"
+FINE_SPECTRUM = ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=4 klu"
 FINE_TIGHT = ".options reltol=1e-5 abstol=1e-13 vntol=1e-7 trtol=1 klu"
 TOLERANCES = {
-    "sfdr": {"normal": (FINE, "1n"), "tight": (FINE_TIGHT, "0.5n")},
+    "sfdr": {"normal": (FINE_SPECTRUM, "1n"), "tight": (FINE_TIGHT, "0.5n")},
     "function": {"normal": (COARSE, "1n"), "tight": (FINE, "0.5n")},
     "step": {"normal": (FINE, "1n"), "tight": (FINE_TIGHT, "0.5n")},
 }

@@ -1,8 +1,8 @@
 """The logic's outputs for a conversion bench, recorded from the RTL in Icarus and written as PWL sources.
 
 The conversion benches run no co-simulation. Icarus runs pledac_digital on the bench's clock, reset and codes
-first, and the recorded outputs drive the converter's logic pins with the decoder's clock-to-output delays,
-100 ps edges and a standard cell's output resistance.
+first, and the recorded outputs drive the converter's logic pins at the ends of the decoder's clock-to-output
+spread, with 100 ps edges and a standard cell's output resistance.
 """
 
 import pathlib
@@ -25,10 +25,6 @@ DECODED = numbered("therm", 31) + numbered("bin", 5)
 EDGE = 100e-12
 OUTPUT_RESISTANCE = "1k"
 
-# The decoded bits change on a grid of half an edge, so the PWL corners of different bits coincide.
-# With each bit's own delay, 11 ps apart, a period held about 70 corners, some 3 ps apart, and ngspice
-# cuts its step to a tenth of the gap after every corner.
-BREAKPOINT_GRID = EDGE / 2
 # d_cosim and its input bridge took 11 ps before a change left the logic, kept for the other outputs
 BRIDGE_DELAY = 11e-12
 
@@ -154,8 +150,13 @@ def pwl(changes, delay):
 
 
 def bench_delay(index):
-    """Decoder delay of bit index on the grid of half an edge, still spread from 0.6 to 1.0 ns."""
-    return round(decoder_delay(index) / BREAKPOINT_GRID) * BREAKPOINT_GRID
+    """Delay of decoded bit index in the conversion benches, the nearer end of the decoder's spread.
+
+    We drive each bit at 0.6 or 1.0 ns only, so that the PWL corners of many bits coincide. With every
+    bit at its own delay, 11 ps apart, a period held about 70 corners, some 3 ps apart, and ngspice cuts
+    its step to a tenth of the gap after each corner.
+    """
+    return 0.6e-9 if decoder_delay(index) < 0.8e-9 else 1.0e-9
 
 
 def sources(changes):

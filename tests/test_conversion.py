@@ -81,6 +81,22 @@ def test_pwl_starts_at_a_level_set_before_the_run():
     assert points == ["0 {vdd}"]
 
 
+def test_decoded_bits_take_the_ends_of_the_spread():
+    delays = [logic_record.bench_delay(j) for j in range(36)]
+    assert set(delays) == {0.6e-9, 1.0e-9}
+    assert delays.count(0.6e-9) == 18
+
+
+def test_static_pins_share_one_supply():
+    changes = {name: [(0.0, 0)] for name in logic_record.SIGNALS}
+    changes["trim3"] = [(0.0, 1)]
+    changes["therm0"] = [(0.0, 0), (logic_record.OFFSET + 10e-9, 1)]
+    lines = logic_record.sources(changes).splitlines()
+    assert "rlogic_trim3 logic_high trim3 1k" in lines
+    assert "rlogic_trim0 0 trim0 1k" in lines
+    assert [line.split()[0] for line in lines if line.startswith("vlogic_")] == ["vlogic_high", "vlogic_therm0"]
+
+
 def test_cal_done_must_rise():
     with pytest.raises(WaveformError):
         logic_record.cal_done_time({"cal_done": [(0.0, 0)]})
