@@ -1,8 +1,8 @@
 """The logic's outputs for a conversion bench, recorded from the RTL in Icarus and written as PWL sources.
 
 The conversion benches run no co-simulation. Icarus runs pledac_digital on the bench's clock, reset and codes
-first, and the recorded outputs drive the converter's logic pins with the decoder's clock-to-output delays,
-100 ps edges and a standard cell's output resistance.
+first, and the recorded outputs drive the converter's logic pins at the ends of the decoder's clock-to-output
+spread, with 100 ps edges and a standard cell's output resistance.
 """
 
 import pathlib
@@ -24,6 +24,7 @@ DECODED = numbered("therm", 31) + numbered("bin", 5)
 
 EDGE = 100e-12
 OUTPUT_RESISTANCE = "1k"
+
 # d_cosim and its input bridge took 11 ps before a change left the logic, kept for the other outputs
 BRIDGE_DELAY = 11e-12
 
@@ -148,11 +149,29 @@ def pwl(changes, delay):
     return text
 
 
+def bench_delay(index):
+    """Delay of decoded bit index in the conversion benches, the nearer end of the decoder's spread.
+
+    We drive each bit at 0.6 or 1.0 ns only, so that the PWL corners of many bits coincide. With every
+    bit at its own delay, 11 ps apart, a period held about 70 corners, some 3 ps apart, and ngspice cuts
+    its step to a tenth of the gap after each corner.
+    """
+    return 0.6e-9 if decoder_delay(index) < 0.8e-9 else 1.0e-9
+
+
 def sources(changes):
-    """SPICE lines that drive every logic pin of pledac from the recording."""
-    lines = []
+    """SPICE lines that drive every logic pin of pledac from the recording.
+
+    A pin that holds one level through the run hangs on a shared supply through its own resistor.
+    """
+    lines = ["vlogic_high logic_high 0 {vdd}"]
     for name in SIGNALS:
-        delay = decoder_delay(DECODED.index(name)) if name in DECODED else BRIDGE_DELAY + EDGE / 2
-        lines.append(wrap([f"vlogic_{name}", f"drive_{name}", "0", "pwl("] + pwl(changes[name], delay) + [")"]))
-        lines.append(f"rlogic_{name} drive_{name} {name} {OUTPUT_RESISTANCE}")
+        delay = bench_delay(DECODED.index(name)) if name in DECODED else BRIDGE_DELAY + EDGE / 2
+        points = pwl(changes[name], delay)
+        if len(points) == 1:
+            drive = "logic_high" if points[0].endswith("{vdd}") else "0"
+        else:
+            drive = f"drive_{name}"
+            lines.append(wrap([f"vlogic_{name}", drive, "0", "pwl("] + points + [")"]))
+        lines.append(f"rlogic_{name} {drive} {name} {OUTPUT_RESISTANCE}")
     return "\n".join(lines)
