@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it and who worked
 concrete cases through it by hand (headroom, range, stability, start-up, sequences and run time).
 Each finding below was fixed in the plan before the blocks were drawn up, and each has the test
-or run that covers it. Findings R11 to R13 come from a second reading of the plan, and R14 to
+or run that covers it. Findings R11 to R13 come from a second reading of the plan, R14 to
 R21 from a review of the first whole converter (netlists, benches, waveforms and one clean-clone
-CI run). Where the covering run is not built yet, or shows the row unmet, the row says so and the
+CI run), and R22 to R28 from a review of the drawn output stage (its netlists, layout script and
+picture, the benches, the failure log, the pending list and one clean-clone CI run). Where the covering run is not built yet, or shows the row unmet, the row says so and the
 item stands in ``signoff/pending``. Figures named "rounds" come from the crash rounds
 (``make rounds``) on the extracted output stage.
 
@@ -179,5 +180,69 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
      - serious
      - Fourth corner ``ss_hot`` in both limits files.
      - Every row at ss_hot, on the extracted stage, in the sign-off run of the clean-clone CI
-       (README). The output stage's own row is measured there too (pending, since its bench's
-       other blocks have no layout).
+       (README). The output stage's own row is judged there too, on its extraction (R25).
+   * - R22
+     - The right folding cascode of each boost amplifier cut off after a full-scale step: it
+       carried I(top_l) − I(tail) once the dip steered the pair, the tail was PTAT and the tops
+       came from the fixed reference, and ff at 85 °C and 1.71 V gave 8.55 mV of node deviation.
+     - serious
+     - The top-gate diodes are fed from the PTAT line, so every top follows the tail at 1.3 times
+       it, and top_l is 160 um at L=1, so it no longer follows the supply.
+     - The step bench prints each folding cascode's lowest current after the step and the branch
+       over the tail before it. Clean-clone CI run at commit d9376f5, extracted stage: the
+       branch is 1.295 to 1.352 times the tail, the lowest folding current 138 to 471 uA, and
+       the node deviation 0.48 to 1.79 mV at both supply ends of every corner. The plan's DC loop
+       gain is missed at ff_hot and ss_hot 1.71 V (pending as ``boost_loop_gain``).
+   * - R23
+     - The sp pins sat on the top edge and the sn pins on the bottom edge, 215 um apart, while the
+       outside estimates gave every cell the same 30 um.
+     - serious
+     - sp and sn leave the stage on the top edge side by side on matched fourth-metal lines with
+       a vss shield between pairs. ``pledac/floorplan.py`` reads the pins from the drawn GDS and
+       meanders each pair to the longest route from the pins to the 12 um latch columns (165 um);
+       the cs estimates are per cell. The latch drivers are sized for that load.
+     - sfdr and step at every corner (clean-clone CI run at d9376f5): SFDR 60.23 to 65.77 dB,
+       switching spread 0.46 to 0.68 ps and slope −0.001 ps per index, against 4 ps.
+   * - R24
+     - The cascodes' poly gate resistance (about 43 Ω on the unary cascode) was simulated nowhere.
+     - serious
+     - Gates contacted at both ends of each finger. ``layout/merge_fingers.py`` puts the
+       remaining resistance in series with each merged cascode's gate: 12.0 Ω unary and 107 Ω
+       binary, from the kit's poly sheet and contact resistance.
+     - loop at every corner and both supply ends with the resistors (clean-clone CI run at
+       d9376f5): phase margin 66.69 to 70.84 degrees. ``tests/test_merge_fingers.py``. The output
+       stage's own benches take signoff's extraction, which has no gate resistor.
+   * - R25
+     - The output stage's row could not pass: its configuration listed the bias, cells, latches
+       and comparator without layout.
+     - serious
+     - ``signoff/outstage.toml`` lists ``outstage`` and its child ``boost_amp`` only, and the
+       stage's benches include the other blocks' netlists themselves.
+     - ``signoff run signoff/outstage.toml`` in the clean-clone CI run at d9376f5 judges
+       ``outstage_node_deviation`` on the extraction: 0.31 (tt), 0.22 (ss_cold), 0.74 (ss_hot)
+       and 0.98 mV (ff_hot).
+   * - R26
+     - Size comments of the cascodes described 300 um as 30 x 10 um, the old 0.75 mA keep-alive
+       and a 20 um binary cascode.
+     - serious
+     - Comments in ``netlist/outstage.spice`` redone from the gm/ID tables at 360 um
+       (30 x 12 um) and 30 um with the 1 mA keep-alive, and the ss_hot gate margin argued from
+       the step at the built size.
+     - Read against the netlist and ``sizing/tables``. The step at ss_hot and 1.71 V gives 94 mV
+       of gate margin (clean-clone CI run at d9376f5).
+   * - R27
+     - The node deviation was sampled at one instant, so a node ringing through its old value at
+       t0 + 1.5 ns passed.
+     - serious
+     - The figure is the largest deviation from t0 + 1.5 ns until the full-scale code ends, in
+       ``pledac/step.py`` and the output stage's step deck.
+     - step bench at every corner and both supply ends. ``tests/test_figures.py`` (a node that
+       rings through zero at 1.5 ns, and a window that ends with the code).
+   * - R28
+     - CI's time went to long SFDR runs (2401 CPU s each alone) and duplicated runs.
+     - serious
+     - The decoded bits are driven at the two ends of the decoder's delay spread, so their PWL
+       corners coincide, pins that never change hang on one supply, and the SFDR run takes
+       trtol 4. The two configurations run side by side and CI prints its CPU seconds.
+     - One SFDR run at tt: 1559 CPU s before and 733 after, 63.53 and 63.48 dB (commits 81b6314
+       and f7cd428), ff_hot 1619 and 762 CPU s. Whole CI: see the README.

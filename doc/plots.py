@@ -36,7 +36,10 @@ def spectrum(folder, corner, source):
 
 def step(folder, corner, source):
     names = ["time", "vdiff", "node_up", "node_un", "node_bp", "node_bn"]
-    wave = read_wrdata(folder / "spec" / "step" / corner / "step.data", names)
+    # the step runs at both supply ends, in folders such as tt_vdd_1.71; the low end is drawn
+    runs = sorted((folder / "spec" / "step").glob(f"{corner}_vdd_*")) or [folder / "spec" / "step" / corner]
+    wave = read_wrdata(runs[0] / "step.data", names)
+    corner = runs[0].name.replace("_vdd_", ", ") + (" V" if "_vdd_" in runs[0].name else "")
     time_ns = wave["time"] * 1e9
     middle = (wave["vdiff"].max() + wave["vdiff"].min()) / 2
     crossing = time_ns[np.argmax(np.diff(np.sign(wave["vdiff"] - middle)) != 0)]

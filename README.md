@@ -25,47 +25,60 @@ node voltage, so their parasitic capacitance no longer sets a code-dependent out
 
 ## Results
 
-The output stage is drawn (`layout/outstage.py`, 248.36 x 215.10 um, DRC and LVS clean) and every
-whole-converter bench simulates its extraction, with the wire estimates outside it kept. The table gives
-the figures of the `signoff run signoff/pledac.toml` made by a clean-clone `.ci/run` at commit 13410c5,
-on the extracted output stage, unless the row names another run. Every transistor row of the table is met at
-the four corners; the model and flow rows are not built yet and stand in `signoff/pending`.
+The output stage is drawn (`layout/outstage.py`, 257.27 x 244.66 um, DRC and LVS clean) and every
+whole-converter bench simulates its extraction, with the gate resistance that the extraction lacks and the
+wire estimates outside it. The tables give the figures of the `signoff run signoff/pledac.toml` made by a
+clean-clone `.ci/run` at commit d9376f5, on the extracted output stage with the other blocks as schematics,
+unless a row names another run. Every transistor row is met at the four corners, and the step and loop rows
+at both ends of the supply range at each. The model and flow rows are not built yet and stand in
+`signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SFDR, 64.0625 MHz full-scale tone (dB) | at least 54 | 63.53 | 65.67 | 65.14 | 61.24 (worst) |
-| Largest spur (bin of 1.5625 MHz) | | 5 | 5 | 5 | 5 |
-| Supply power at 200 MS/s (mW) | at most 25 (tt) | 21.35 | 20.14 | 20.61 | 23.01 |
-| Combining-node deviation 1.5 ns after a full-scale step (mV) | at most 5 | 1.42 | 1.14 | 1.49 | 3.03 |
-| Step settled to 1 LSB (ns) | at most 3 | 1.793 | 1.883 | 2.327 | 2.340 |
-| Boost loop phase margin, worst of eight (deg) | at least 60 | 65.01 | 69.41 | 68.23 | 60.98 |
-| Boost loop crossover, eight loops (GHz) | plan 0.7 to 1 | 0.69 to 0.77 | 0.68 to 0.75 | 0.58 to 0.66 | 0.68 to 0.76 |
-| DC loop gain, eight loops (dB) | plan at least 50 | 53.1 to 53.8 | 55.1 to 56.1 | 48.2 to 51.9 | 49.3 to 50.0 |
-| Loop gain at 64.0625 MHz, eight loops (dB) | | 20.6 to 21.2 | 20.2 to 20.8 | 18.8 to 19.7 | 20.9 to 21.5 |
-| Folding pole, eight loops (GHz) | plan at least 4 | 3.80 to 5.35 | 4.97 to 7.76 | 3.58 to 5.10 | 2.95 to 4.16 |
-| Lowest combining node during the step (V) | | 0.444 | 0.419 | 0.502 | 0.454 |
-| Cascode gate margin to the amplifier's ceiling (mV) | | 356 | 242 | 109 | 504 |
-| Amplifier tail V_SD - V_DSAT (mV) | | 360 | 139 | 241 | 592 |
-| Switching spread of the 31 cells (ps) | at most 4 | 0.96 | 1.33 | 1.13 | 0.83 |
-| Worst settled code error against the endpoint line (LSB) | at most 1 | 0.160 | 0.252 | 0.286 | 0.091 |
-| Start-up of nodes and V_CN (us) | at most 5 | 2.147 | 2.465 | 2.378 | 1.812 |
+| SFDR, 64.0625 MHz full-scale tone (dB) | at least 54 | 64.47 | 60.23 (worst) | 60.72 | 65.77 |
+| Largest spur (bin of 1.5625 MHz) | | 46 | 46 | 46 | 46 |
+| Supply power at 200 MS/s (mW) | at most 25 (tt) | 24.87 | 21.87 | 23.77 | 28.98 |
+| Worst settled code error against the endpoint line (LSB) | at most 1 | 0.161 | 0.252 | 0.286 | 0.115 |
+| Start-up of nodes and V_CN (us) | at most 5 | 2.083 | 2.373 | 2.392 | 1.812 |
 | Calibration residual, three mismatch samples (LSB) | at most 0.5 | 0.063, 0.049, 0.063 | 0.116, 0.104, 0.070 | 0.070, 0.052, 0.048 | 0.016, 0.019, 0.036 |
 | RTL testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | |
 | Calibration time at 12.5 MHz (us) | | 26.17 | | | |
 
-The crossover, DC gain, gain at 64.0625 MHz and folding pole come from the loop bench's printout in the
-same run. The RTL rows do not depend on the output stage. The spur at bin 5 is the image of the third
-harmonic. Against the plan's loop budgets, the crossover at ss_hot (0.58 to 0.66 GHz) and slightly at
-ss_cold and ff_hot, the DC loop gain at ss_hot and ff_hot (down to 48.2 dB) and the folding pole of some loops
-at tt, ss_hot and ff_hot (down to 2.95 GHz) fall short on the extraction; the rows that those budgets serve
-(node deviation, settling, phase margin, SFDR) are met. Two design changes took the extracted stage there,
-both in `doc/failures.md`: the amplifiers' output branch at 0.45 mA, so the right folding cascode no longer
-cuts off after a full-scale step (node deviation at ff_hot from 119.2 to 3.0 mV, phase margin from 56.2 to
-61.0 degrees), and each cell's source line run across the n half, so the sp and sn lines have the same
-neighbours (SFDR from 45.9 to 47.9 dB at commit f9e42b4 up to 61.2 to 65.7 dB).
+The step and loop benches run at 1.71 and 1.89 V at every corner (figures given as 1.71 / 1.89 V):
 
-The spectrum and the step at tt from the same run, drawn by `doc/plots.py`
-(`make plots`), and the output stage as drawn (`make layout_png`, `layout/render.py`):
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Combining-node deviation from 1.5 ns after a full-scale step until the code ends (mV) | at most 5 | 1.22 / 1.03 | 0.50 / 0.48 | 1.76 / 0.94 | 1.79 / 1.60 |
+| Step settled to 1 LSB (ns) | at most 3 | 1.817 / 1.721 | 1.781 / 1.792 | 2.192 / 1.913 | 1.898 / 1.687 |
+| Boost loop phase margin, worst of eight (deg) | at least 60 | 68.6 / 66.7 | 70.2 / 67.8 | 70.8 / 68.4 | 68.2 / 66.7 |
+| Boost loop crossover, eight loops (GHz) | plan 0.7 to 1 | 0.64-0.72 / 0.68-0.76 | 0.64-0.71 / 0.70-0.77 | 0.49-0.62 / 0.60-0.67 | 0.62-0.71 / 0.66-0.74 |
+| DC loop gain, eight loops (dB) | plan at least 50 | 50.6-51.8 / 52.3-53.2 | 56.5-58.0 / 59.1-59.8 | 42.3-50.4 / 51.6-53.1 | 39.8-41.1 / 41.2-42.3 |
+| Loop gain at 64.0625 MHz, eight loops (dB) | | 19.8-20.6 / 20.3-21.0 | 19.6-20.5 / 20.3-21.1 | 17.4-19.3 / 19.0-19.9 | 19.8-20.3 / 20.2-20.7 |
+| Folding pole, eight loops (GHz) | plan at least 4 | 4.77 / 4.87 (lowest) | 5.06 / 5.09 | 4.32 / 4.41 | 4.67 / 4.81 |
+| Folding branch over the tail before the step | at least 1.2 | 1.348 / 1.352 | 1.342 / 1.345 | 1.295 / 1.314 | 1.336 / 1.334 |
+| Lowest folding cascode current after the step (uA) | above 0 | 264 / 284 | 138 / 159 | 270 / 291 | 449 / 471 |
+| Lowest combining node during the step (V) | | 0.448 / 0.467 | 0.440 / 0.465 | 0.521 / 0.549 | 0.431 / 0.444 |
+| Cascode gate margin to the amplifier's ceiling (mV) | | 264 / 440 | 242 / 410 | 94 / 260 | 335 / 520 |
+| Amplifier tail V_SD - V_DSAT (mV) | | 278 / 440 | 128 / 285 | 231 / 384 | 442 / 607 |
+| Switching spread of the 31 cells (ps) | at most 4 | 0.60 / 0.50 | 0.68 / 0.55 | 0.68 / 0.57 | 0.52 / 0.46 |
+| Switching slope against the thermometer index (ps) | | -0.001 | -0.001 | -0.001 | -0.001 |
+
+The crossover, DC gain, gain at 64.0625 MHz and folding pole come from the loop bench's printout in the
+same run, and the folding currents, margins and switching instants from the step bench's. The RTL rows do
+not depend on the output stage. The power row is met at tt with 0.13 mW to spare: the folding branches at
+1.3 times the tail cost about 2.5 mW and the latch drivers sized for the matched pin lines about 1 mW.
+
+Against the plan's loop budgets, the DC loop gain falls to 39.8 dB at ff_hot and 42.3 dB at ss_hot and
+1.71 V, and the crossover to 0.49 GHz at ss_hot and 1.71 V. The rows that those budgets serve (node
+deviation, settling, phase margin, SFDR) are met, and the loop gain stands in `signoff/pending` with its
+three attempts. The spur at bin 46 is the image of the second harmonic. It was at bin 5 (third harmonic)
+before the pins were brought to one edge, and the SFDR at the two slow corners fell from 65.7 and 65.1 dB
+(clean-clone CI run at commit 13410c5) to 60.2 and 60.7 dB, while ff_hot rose from 61.2 to 65.8 dB. The
+cause of the larger second harmonic has not been traced yet. The changes behind these figures are in
+`doc/failures.md` and `doc/design_review.rst`.
+
+The spectrum and the step at tt from the same run, drawn by `doc/plots.py` (`make plots`), and the output
+stage as drawn (`make layout_png`, `layout/render.py`):
 
 ![SFDR spectrum at tt](doc/spectrum.png)
 ![Full-scale step at tt](doc/step.png)
@@ -74,42 +87,37 @@ The spectrum and the step at tt from the same run, drawn by `doc/plots.py`
 ### The output stage alone
 
 `signoff/outstage.toml` checks the drawn stage: DRC in KLayout's deck and Magic's rules, LVS in netgen,
-and the row `outstage_node_deviation` from the bench `outstage_step`, which drives the stage from the real
-bias, cells, latches and comparator. `signoff sim signoff/outstage.toml outstage_step --corner NAME` at commit
-ee03501 simulates the stage's extraction with those blocks as schematics and gives 0.42 mV at tt, 0.31 at
-ss_cold, 1.32 at ss_hot and 1.72 at ff_hot. Those blocks have no layout, so signoff does not take the row as
-measured on an extraction, and it stays in `signoff/pending` with these figures. The planted layout fault
-`gate_cap_open` (the unary gate capacitors left open) is caught by LVS. `gate_resistor_short` (the unary gate
-resistors shorted on met4) is a listed miss: it raises the deviation to 1.47, 0.49, 2.45 and 3.27 mV, under
-the limit. The layout fault that a bench catches is `unary_gate_cap` of the whole converter: both unary gate
-capacitors drawn and listed at a quarter, rebuilt and extracted in the copy, which takes the loop's phase
-margin at tt from 65.9 to 44.0 degrees (`signoff sim ... loop --corner tt` on the patched copy).
+and the row `outstage_node_deviation` from the bench `outstage_step`. The bench drives the stage's
+extraction from the real bias, cells, latches and comparator, which it includes as schematics of its own,
+so signoff judges the row on the extraction. In the clean-clone CI run at commit d9376f5 it gives 0.31 mV at
+tt, 0.22 at ss_cold, 0.74 at ss_hot and 0.98 at ff_hot (at the corners' own supplies). That extraction is
+signoff's own and carries no gate resistor. The planted layout fault `gate_cap_open` (the unary gate
+capacitors left open) is caught by LVS. `gate_resistor_short` (the unary gate resistors shorted on the
+fourth metal) is a listed miss: it gives 0.50, 0.31, 0.76 and 1.28 mV, under the limit. The layout fault
+that a bench catches is `unary_gate_cap` of the whole converter: both unary gate capacitors drawn and listed
+at a quarter, rebuilt and extracted in the copy, which the loop bench's phase margin catches.
 
 | Output stage figure | Value |
 |---|---|
-| Size and area | 248.36 x 215.10 um, 53423 um2 |
+| Size and area | 257.27 x 244.66 um, 62942 um2 |
 | Isolated p-well, unary (drawn) | 334.7 um2, perimeter 74.7 um |
 | Isolated p-well, binary (drawn) | 63.0 um2, perimeter 35.6 um |
-| Wiring on u_p and u_n (extracted) | 248 fF each, 81 fF of it to the output line |
-| Wiring on each unary amplifier's folding nodes (extracted) | 77 and 78 fF |
-| Wiring on each source line cs0 to cs30 (extracted) | 21.6 to 23.1 fF, 4.05 fF of it to each of sp and sn |
-| Current density, node, output and amplifier supply lines | at most 0.94 mA per um of width |
+| sp and sn lines inside the stage (extracted, commit 793bd63) | 18.22 to 18.70 fF, at most 0.09 fF apart within a pair |
+| Gate resistance beside each merged cascode (computed) | 12.0 ohm unary, 107.4 ohm binary |
 
 ### Crossings of the range
 
-Every row must hold over the whole specified range, including the crossings that no locked corner holds.
-`make crossings` (`benches/crossings.py`) ran step, loop, startup and calibrate once at each, on the
-extracted stage, at commit ee03501, four runs at a time beside the tolerance runs, four output-stage runs
-and, for its last quarter hour, the start of a crash round:
+Every row must hold over the whole specified range. The step and loop rows run at both supply ends of
+every corner in the sign-off, so the fast, hot, 1.71 V crossing that missed before is now part of it (1.79 mV
+against 8.55 mV). `make crossings` (`benches/crossings.py`) runs what no locked run holds, once each on the
+extracted stage. At the merge of the three changes (commit cd21619, the same circuit as d9376f5), four runs
+at a time on an otherwise idle machine (1930 CPU seconds):
 
 | Crossing | Command | Node deviation (mV) | Settling (ns) | Phase margin (deg) | Start-up (us) | Calibration residual (LSB) |
 |---|---|---|---|---|---|---|
-| Fast, hot, 1.71 V | `signoff sim signoff/pledac.toml BENCH --corner ff_hot --at vdd=1.71` | 8.55 (missed) | 2.095 | 62.5 | 1.787 | 0.012, 0.015 |
-| Fast, cold, 1.89 V | `... --corner ff_hot --at temp=-40` | 0.68 | 1.824 | 62.8 | 1.771 | 0.059, 0.205 |
-| Slow, cold, 1.89 V | `... --corner ss_cold --at vdd=1.89` | 0.31 | 1.745 | 68.0 | 2.508 | 0.119, 0.132 |
-
-The miss at the fast, hot, 1.71 V crossing stands in `signoff/pending` (`corner_crossings`): the unary node
-overshoots by about 15 mV 1.2 ns after the edge and is still decaying at 1.5 ns.
+| Fast, hot, 1.71 V | `signoff sim signoff/pledac.toml BENCH --corner ff_hot --at vdd=1.71` | in the sign-off | in the sign-off | in the sign-off | 1.821 | 0.012, 0.015 |
+| Fast, cold, 1.71 / 1.89 V | `... --corner ff_hot --at temp=-40` | 1.05 / 0.60 | 1.542 / 1.440 | 67.3 / 66.3 | 1.751 | 0.070, 0.059 |
+| Slow, cold, 1.89 V | `... --corner ss_cold --at vdd=1.89` | in the sign-off | in the sign-off | in the sign-off | 2.379 | 0.132, 0.118 |
 
 ### Crash rounds, tolerances and run times
 
