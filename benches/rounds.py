@@ -23,7 +23,16 @@ ROUNDS = [
     [("step", "tt"), ("step", "ss_cold"), ("function", "tt"), ("function", "ss_cold"), ("calibrate", "tt"),
      ("calibrate", "ff_hot"), ("startup", "ff_hot"), ("startup", "tt")],
 ]
-ROW = re.compile(r"^row \S+, (met|missed) ", re.M)
+# The rows that each run must measure. The sfdr bench also feeds model_agreement, which has no value
+# until the model is built, so a run is judged on these rows alone.
+ROWS = {
+    "sfdr": ["sfdr", "supply_power"],
+    "step": ["node_deviation", "settling"],
+    "function": ["conversion"],
+    "calibrate": ["calibration_search"],
+    "startup": ["startup"],
+}
+ROW = re.compile(r"^row (\S+), (met|missed)", re.M)
 CRASH = re.compile(r"exit code -\d+|[Ss]egmentation fault|signal \d+")
 
 
@@ -39,7 +48,8 @@ def run(round_number, bench, corner):
     (ROOT / "build" / "rounds").mkdir(parents=True, exist_ok=True)
     (ROOT / "build" / "rounds" / f"round{round_number}_{bench}_{corner}.log").write_text(text)
     crashed = bool(CRASH.search(text))
-    measured = bool(ROW.search(text)) and "gave no value" not in text and "not measured" not in text
+    judged = {name for name, _ in ROW.findall(text)}
+    measured = all(name in judged for name in ROWS[bench])
     cpu = re.search(r"cpu_seconds = (\S+)", text)
     return bench, corner, done.returncode, crashed, measured, float(cpu.group(1)) if cpu else None, \
         time.time() - started

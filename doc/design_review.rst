@@ -165,16 +165,18 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
        calibrate and startup benches co-simulate, and an output flush in the d_cosim wrapper,
        which never initialises its output events. Only the needed nodes are saved.
      - Crash rounds: 24 runs of sfdr, step, function, calibrate and startup, eight at a time in
-       three rounds, with no crash and a figure from every run (commit ac662c5, 4712 CPU s).
+       three rounds, with no crash and a figure from every run (commit ac662c5, 4712 CPU s;
+       again on the drawn stage with the changes of R22 to R28 at commit 9c3ff33, 7275 CPU s).
        ``tests/test_rtl.py`` checks the flush.
    * - R20
      - Figures not shown converged, and long runs heavy.
      - serious
      - Tolerances set per bench (step and sfdr at reltol 1e-4 and 1 ns largest step, function
        at 1e-3), KLU, restricted saves, and the extraction's fingers merged.
-     - ``make tolerance`` on the extracted stage at tt (commit ee03501): SFDR 63.69 against
-       63.53 dB, settling within 2.8%, node deviation 1.316 against 1.419 mV (7.3%, pending as
-       ``tolerance_step``). CPU seconds and peak memory of each bench at tt are in the README.
+     - ``make tolerance`` on the extracted stage at tt (commit 9c3ff33) against the clean-clone CI
+       run at d9376f5: SFDR 64.01 against 64.47 dB, settling within 4.7%, node deviation within
+       2.5% at 1.71 V and 5.2% at 1.89 V (0.973 against 1.026 mV, pending as ``tolerance_step``).
+       CPU seconds and peak memory of each bench at tt are in the README.
    * - R21
      - The locked corners missed the slowest loop (slow, hot, 1.71 V).
      - serious

@@ -122,40 +122,50 @@ at a time on an otherwise idle machine (1930 CPU seconds):
 ### Crash rounds, tolerances and run times
 
 `make rounds` started the sfdr, step, function, calibrate and startup benches eight at a time in three
-rounds, 24 runs on the extracted stage at commit ac662c5: no run crashed and every run gave its figures
-(4712 CPU seconds in all). The same bench at the same corner gave the same figures in each round. The rounds
-have not been rerun since the output branch and the source lines changed (commits f9e42b4 and ee03501),
-which changed the drawn stage but not the benches; a start at ee03501 was stopped to free the cores for
-the clean-clone CI run.
+rounds, 24 runs on the extracted stage at commit 9c3ff33 (the circuit of d9376f5): no run crashed and every
+run gave its figures (7275 CPU seconds in all, 2028 s of wall time). Runs of the same bench at the same corner
+in different rounds gave the same figures, and the round-1 SFDR at tt gave the 64.47 dB of the CI run. The
+script as run flagged that SFDR run as giving no figures, because the `model_agreement` row that the sfdr
+bench now feeds has no value until the model is built. The script now judges each bench on the rows it must
+measure, and the 24 logs judged by that rule all pass (`doc/failures.md`).
 
-`make tolerance` at commit ee03501, on the extracted stage at tt, against the same benches at their normal
-tolerances: SFDR 63.69 dB against 63.53 dB, settling 1.742 against 1.793 ns (2.8%) and node deviation
-1.316 against 1.419 mV (7.3%, more than the 5% asked of the step figures; listed in `signoff/pending` as
-`tolerance_step`). The tight set is a tenth of the relative tolerance (1e-5) and half the largest step
-(0.5 ns), with the normal absolute tolerances, since the SFDR run with abstol 1e-14 and vntol 1e-8 as well
-stopped at 356 ns (`doc/failures.md`).
+`make tolerance` at commit 9c3ff33, at tt, against the same benches at their normal tolerances in the CI run
+at d9376f5: node deviation 1.186 against 1.216 mV (2.5%) at 1.71 V and 0.973 against 1.026 mV (5.2%) at 1.89
+V, settling 1.803 against 1.817 ns (0.8%) and 1.640 against 1.721 ns (4.7%), and SFDR 64.01 against 64.47 dB
+(0.46 dB, within the 0.5 dB asked), 3063 CPU seconds for both benches. `make tolerance` exits non-zero only
+because the `model_agreement` row has no value yet. The node deviation at 1.89 V moves by more than the 5%
+asked of the step figures, so `tolerance_step` stays in `signoff/pending`. The tight set is a tenth of the
+relative tolerance (1e-5), trtol 1 and half the largest step (0.5 ns), with the normal absolute tolerances,
+since the SFDR run with abstol 1e-14 and vntol 1e-8 as well stopped at 356 ns (`doc/failures.md`). The normal
+SFDR set has trtol 4, the step set trtol 1.
 
-CPU seconds (user time from `/usr/bin/time`) and peak resident memory of one run of each bench at tt, on
-the extracted stage. The runs shared the eight cores with three to eleven others, so wall times were one
-to two times longer.
+CPU seconds (user time from `/usr/bin/time`) and peak resident memory of one run of each bench at tt, on the
+extracted stage. The step and loop benches run both supply ends in one command. The runs at commit cd21619
+(the circuit of d9376f5) shared the eight cores with six others, so wall times were one to two times longer.
 
 | Bench | CPU s | Peak resident memory of its largest process (GB) | Run |
 |---|---|---|---|
-| sfdr | 1784 | 1.5 | `signoff sim ... sfdr --corner tt` at commit ee03501 |
-| step | 150 | 1.5 | `signoff sim ... step --corner tt` at commit ee03501 |
-| function | 131 | 1.5 | rounds at commit ac662c5, round 1 |
-| calibrate, two samples | 302 | 1.5 | rounds at commit ac662c5, round 1 |
-| startup | 45 | 1.5 | rounds at commit ac662c5, round 1 |
-| loop | 181 | 1.5 | `signoff sim ... loop --corner tt` at commit f9e42b4 |
-| latch_tran | 21 | not measured | schematic, before the stage was drawn |
-| outstage_step | 107 | 2.2 | `signoff sim signoff/outstage.toml outstage_step --corner tt` at commit f9e42b4, extracted |
-| outstage_loop | 513 | 2.2 | `signoff sim signoff/outstage.toml outstage_loop --corner tt` at commit f9e42b4, extracted |
+| sfdr | 694 | 1.5 | `signoff sim ... sfdr --corner tt` at commit cd21619 |
+| sfdr, before the change of stimulus and trtol | 1559 | 1.5 | `signoff sim ... sfdr --corner tt` at commit 81b6314, load 1.3 to 4.6 |
+| step, 1.71 and 1.89 V | 210 | 1.5 | `signoff sim ... step --corner tt` at commit cd21619 |
+| loop, 1.71 and 1.89 V | 286 | 1.5 | `signoff sim ... loop --corner tt` at commit cd21619 |
+| function | 190 | 1.5 | rounds at commit 9c3ff33, round 1 |
+| calibrate, two samples | 409 | 1.5 | `signoff sim ... calibrate --corner tt --samples 2` at commit cd21619 |
+| startup | 46 | 1.5 | `signoff sim ... startup --corner tt` at commit cd21619 |
+| outstage_step | 80 | 2.3 | `signoff sim signoff/outstage.toml outstage_step --corner ff_hot` at commit cd21619, extracted |
+| cells_dc | 2.2 | 0.14 | `signoff sim ... cells_dc --corner tt` at commit 9c3ff33, schematic |
+| outstage_loop | 513 | 2.2 | at commit f9e42b4 (not rerun since; no row uses it, so CI does not run it) |
+| latch_tran | 21 | not measured | schematic, before the stage was drawn (not rerun since) |
 
-The whole clean-clone `.ci/run` at commit 13410c5 took 3510 s of wall time and 16984 CPU seconds on this
-eight-core machine, with nothing else running. It ended with SIGNOFF OPEN for both configurations:
-everything that failed is in `signoff/pending`. Its faults check caught all three planted faults of the
-converter (`unary_gate_cap` through the rebuilt drawn stage, `comparator_polarity`, `trim_nibble_cell0`);
-the output stage's `gate_cap_open` is caught by LVS and `gate_resistor_short` is a listed miss.
+The whole clean-clone `.ci/run` at commit d9376f5 took 2784 s of wall time and 14,408 CPU seconds (14,269 user
+and 139 system) on this eight-core machine, with nothing else running, and printed those figures at its end.
+The converter's spec check took 1404 s and its faults check 1334 s, and the output stage's configuration (356
+s in its checks) ran beside it. Both configurations ended with SIGNOFF OPEN: everything that failed is in
+`signoff/pending`. Its faults check caught all three planted faults of the converter (`unary_gate_cap` through
+the rebuilt drawn stage, `comparator_polarity`, `trim_nibble_cell0`); the output stage's `gate_cap_open` is
+caught by LVS and `gate_resistor_short` is a listed miss. The whole CI was not measured on this machine before
+these changes. The last record of it is 3510 s and 16,984 CPU seconds at commit 13410c5 on a machine of the
+same kind, with the step and loop rows then run at one supply per corner.
 
 ## Set-up and use
 
@@ -180,10 +190,10 @@ bash .ci/run                                                # pytest, then both 
 
 | Target | What it does |
 |---|---|
-| `make signoff` | `signoff run` of `signoff/pledac.toml` and `signoff/outstage.toml` |
+| `make signoff` | `signoff run` of `signoff/pledac.toml` and `signoff/outstage.toml` side by side, the output stage's log printed after the converter's |
 | `make layout`, `make layout_png` | the output stage's GDS and its picture `doc/outstage_layout.png` |
 | `make rounds` | the crash rounds: conversion, start-up and calibration benches eight at a time, three rounds |
-| `make crossings` | step, loop, startup and calibrate at the range's crossings that no corner holds |
+| `make crossings` | the benches that no locked run holds at the range's crossings (start-up and calibration at the two supply crossings, all four at fast and cold) |
 | `make tolerance` | step and sfdr at tt with reltol 1e-5 and half the largest step |
 | `make plots` | `doc/spectrum.png` and `doc/step.png` from the last sign-off run, at tt |
 | `make tables` | the gm/ID tables in `sizing/tables` |

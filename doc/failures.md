@@ -11,9 +11,11 @@ weights built from different widths were wrong by that much. Fix: every cell, th
 reference are built from the W=2 L=2.6 unit, repeated with the kit multiplier.
 
 **Fractional trim branches missed their ratio.** Series stacks and narrow devices for the 0.25 and 0.5 LSB
-branches missed by 7 to 13%. Fix: unit width with a longer channel, fitted at tt. Still open: at ss_cold and
-ff_hot the worst trim step is 14.5% and 10.9% of a step, against about 5%. Current division of a unit among
-identical devices is the next step.
+branches missed by 7 to 13%. A unit width with a longer channel, fitted at tt, still left 14.5% at ss_cold
+and 10.9% at ff_hot, against about 5%. Fix: six units are shared among sixteen identical devices, with the
+idle quarters held near the source. The `cells_dc` bench gives a worst trim step error of 2.1% at tt, 2.9% at
+ss_cold, 2.7% at ss_hot and 4.9% at ff_hot (`signoff sim signoff/pledac.toml cells_dc --corner NAME` at
+commit 9c3ff33, schematic).
 
 **Bias did not start.** At VDD of 0 V the reference cascode gate (vb_cas) was off, so the bench current source
 drove iref to about 200 V and the transient stalled. Fix: a two-diode clamp on iref carries the reference until
@@ -279,3 +281,21 @@ skew in `latch_tran`), so their lines are meandered to a unary line's length (8.
 open (129 nfets against 98 in LVS), the gate stack's pad came 0.395 um from a wide third-metal shape (0.4 um
 needed) and the last shield's via merged with the end dummy's. Fix: a short second-metal stub over that row,
 the stack moved down 0.025 um, and the last shield tied through second metal onto the dummy's source line.
+
+## Run time
+
+**SFDR runs of 26 to 40 CPU minutes.** The 36 decoded bits each had their own clock-to-output delay, 11.4 ps
+apart, so the PWL sources put about 35 breakpoints into every clock period, some 2.8 ps apart. ngspice cuts
+its step to a tenth of the gap after each breakpoint and restarts at first order, and about half of the
+57,334 accepted time points at tt fell in the 0.75 ns after each data edge (1559 CPU s at commit 81b6314,
+`rusage all` in the deck). Fix: each bit is driven at the nearer end of the decoder's delay spread (0.6 or
+1.0 ns), the latches still open on the clock tree, pins that never change hang on one supply, and the SFDR
+run takes trtol 4. At tt it took 733 CPU s with 21,716 accepted points and gave 63.48 against 63.53 dB
+(commit f7cd428), and at ff_hot 762 against 1619 CPU s. The tolerances are close to their edge: trtol 7
+moved the SFDR by 0.6 dB, and abstol 1e-12 with vntol 1e-6 at trtol 3 by 0.4 dB, so neither is used.
+
+**A crash round that judged a row the model owns.** Once the lock took `model_agreement` from the sfdr bench,
+every sfdr run printed that row as not measured (the model is not built), and `benches/rounds.py`, which
+took any unmeasured row as a run without figures, flagged the round-1 SFDR run although it gave 64.47 dB.
+Fix: each bench is judged on the rows that it must measure (sfdr and supply power for sfdr), and the 24 logs
+of that round were judged again with the fixed rule.
