@@ -79,8 +79,8 @@ xsn30 u_n sn30 cs30 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.
 * Unary 360 um as 30 fingers of 12 um, 2.8 uA/um on the 1 mA keep-alive and 13.5 uA/um at full
 * scale (4.875 mA). At ss_hot the full-scale density needs V_GS 0.73 V at V_DS 0.3 V and 0.78 V at
 * 0.1 V (sizing/tables/nfet_01v8_lvt_L0.15_ss_hot.csv), against 0.88 V at 100 um. In the step at
-* ss_hot and 1.71 V the gate peaks 0.71 V over V_CN, at 1.364 V, and the amplifier's ceiling sits
-* 0.23 V under vdda, at 1.483 V, which leaves 119 mV. Each finger is contacted at both ends, and
+* ss_hot and 1.71 V the gate peaks 0.70 V over V_CN, at 1.357 V, and the amplifier's ceiling sits
+* 0.26 V under vdda, at 1.451 V, which leaves 94 mV. Each finger is contacted at both ends, and
 * the merged extraction carries the remaining poly resistance (layout/merge_fingers.py).
 * Binary 30 um as 3 fingers of 10 um, 8.3 to 12.3 uA/um between its 0.25 mA keep-alive and full
 * scale (0.37 mA), so its gate needs a little less than the unary one (0.726 against 0.734 V at
