@@ -266,16 +266,18 @@ its headroom operating point at the end.
 
 **Switching spread with per-cell line lengths.** With the sp and sn pins brought to the top edge and each cell's
 outside line sized from its own pin to its latch column, the spread at tt was 111 ps at 1.71 V and 94 ps at
-1.89 V. Matched lengths (each pair meandered to the longest route, 165 um) gave 14.1 and 11.3 ps, with cell 0
+1.89 V (step bench on the extracted stage, working tree before commit 2a7b5f0). Matched lengths (each pair meandered to the longest route, 165 um) gave 14.1 and 11.3 ps, with cell 0
 switching 10 ps early because its neighbour was a static line where every other pair had a switching one, a
 delay that would follow the code. Fix: a vss shield on the fourth metal between neighbouring pairs and beyond
 both ends of the row. The spread is 0.51 and 0.45 ps at tt (step bench on the extracted stage, commit 793bd63).
 
 **Latch drivers on the matched lines.** With about 55 fF on each output instead of 10 fF, switching came 116 ps
-later and the node at tt and 1.71 V was still ringing at t0 + 1.5 ns (8.60 mV). Fix: output inverters three
-times and the keeper, write pair, tail and clock inverter twice their old size, so the write-to-keeper ratio is
-kept (worst latch delay 0.29 ns in `latch_tran` at tt, schematic). The binary pairs then switched 45 ps before the unary ones (52 ps of
-skew in `latch_tran`), so their lines are meandered to a unary line's length (8.6 ps).
+later and the node at tt and 1.71 V was still ringing at t0 + 1.5 ns (8.60 mV, step bench on the extracted
+stage at commit 2b6cd89). Fix: output inverters three times and the keeper, write pair, tail and clock inverter
+twice their old size, so the write-to-keeper ratio is kept (worst latch delay 0.29 ns in `latch_tran` at tt,
+schematic, commit ac9140f). The binary pairs then switched 45 ps before the unary ones (52 ps of skew in
+`latch_tran`), so their lines are meandered to a unary line's length (8.6 ps, `latch_tran` at commit
+793bd63).
 
 **Layout checks after the pin change.** Removing the n half's source line left the n switch's outer source row
 open (129 nfets against 98 in LVS), the gate stack's pad came 0.395 um from a wide third-metal shape (0.4 um
