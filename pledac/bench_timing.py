@@ -45,12 +45,12 @@ def t0(k):
     return fall(FIRST_RISE + k + 1)
 
 
-def tone_codes():
-    """Full-scale tone in bin 41 of 128, with the settling periods in front."""
+def tone_codes(tone_bin=SFDR_BIN):
+    """Full-scale tone in bin 41 (or tone_bin) of 128, with the settling periods in front."""
     middle = FULL_SCALE / 2
     count = SFDR_SETTLE + SFDR_RECORD
     return [
-        int(round(middle + middle * math.sin(2 * math.pi * SFDR_BIN * (n - SFDR_SETTLE) / SFDR_RECORD)))
+        int(round(middle + middle * math.sin(2 * math.pi * tone_bin * (n - SFDR_SETTLE) / SFDR_RECORD)))
         for n in range(count)
     ]
 

@@ -105,6 +105,14 @@ def sfdr(
     return SpectrumResult(20.0 * math.log10(fund_v / spur_v), fund_v, spur_v, spur_bin, spectrum[: last_bin + 1])
 
 
+def held_peak(fundamental_bin, periods=RECORD_PERIODS, peak=FULL_SCALE_PEAK):
+    """Peak of a full-scale tone in fundamental_bin after the zero-order hold (sin x / x)."""
+    if not 1 <= fundamental_bin <= periods // 2:
+        raise SpectrumError(f"fundamental bin {fundamental_bin} is outside 1..{periods // 2}")
+    x = math.pi * fundamental_bin / periods
+    return peak * math.sin(x) / x
+
+
 def fundamental_valid(fund_v, target=FULL_SCALE_PEAK, window_db=VALID_WINDOW_DB):
     if not (fund_v > 0.0 and math.isfinite(fund_v)):
         return False
