@@ -12,7 +12,7 @@ MERGED := build/merged/outstage.spice
 STIMULUS := benches/harness.spice benches/core_static.spice benches/pledac_logic.spice
 BENCHES := step loop function startup calibrate rtl latch_tran
 
-.PHONY: all test pytest signoff tables sfdr tolerance rounds crossings plots layout layout_png $(BENCHES)
+.PHONY: all test pytest signoff tables sfdr tolerance rounds crossings plots sweep power layout layout_png $(BENCHES)
 
 all: $(VVP) $(CORE) $(STIMULUS) $(GDS) $(MERGED)
 
@@ -74,9 +74,21 @@ rounds: all
 crossings: all
 	$(PYTHON) benches/crossings.py
 
-# the spectrum and step pictures from the last sign-off run, at tt
+# SFDR against tone frequency at tt, boost on and off, SWEEP_JOBS runs at a time; writes
+# doc/sfdr_sweep.csv and doc/sfdr_sweep.png
+SWEEP_JOBS ?= 4
+sweep: all
+	SWEEP_JOBS=$(SWEEP_JOBS) signoff sim $(CONFIG) sweep --corner tt --out build/signoff/sweep
+	$(PYTHON) doc/plots.py sweep build/signoff/sweep
+
+# supply power by block during the SFDR tone
+power: all
+	signoff sim $(CONFIG) power --corner $(CORNER) --out build/signoff/power
+
+# the spectrum, step, loop and linearity pictures from the last sign-off run, at tt
 plots:
-	$(PYTHON) doc/plots.py tt build/signoff/pledac
+	$(PYTHON) doc/plots.py run tt build/signoff/pledac
+	$(PYTHON) doc/plots.py linearity build/signoff/pledac
 
 # the whole sign-off, as CI runs it: every configuration, whole, even after one fails
 test: pytest signoff

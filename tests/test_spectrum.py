@@ -313,3 +313,16 @@ def test_post_without_run_folder():
     )
     assert completed.returncode != 0
     assert "SIGNOFF_DIR" in completed.stdout
+
+
+def test_held_peak_follows_the_hold():
+    # sin x / x of the hold: -1.52 dB at bin 41, -3.53 dB at bin 61, nearly none at bin 3
+    assert 20 * math.log10(spectrum.held_peak(41) / 0.2) == pytest.approx(-1.519, abs=0.002)
+    assert 20 * math.log10(spectrum.held_peak(61) / 0.2) == pytest.approx(-3.529, abs=0.002)
+    assert spectrum.held_peak(3) == pytest.approx(0.1998, abs=1e-4)
+    assert spectrum.fundamental_valid(0.125, spectrum.held_peak(61))
+    assert not spectrum.fundamental_valid(0.125, spectrum.held_peak(3))
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.held_peak(65)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.held_peak(0)
