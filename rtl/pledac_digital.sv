@@ -1,7 +1,8 @@
 // Logic of the converter. The clk side registers the input code and decodes
 // its five MSBs into the 31-bit thermometer, with two cycles of latency, and
 // holds code 0 until calibration has finished. The cal_clk side runs the
-// start-up trim sequencer, and cal_done crosses into clk through two flops.
+// start-up trim sequencer with the cal_bypass strap as it was at reset
+// release, and cal_done crosses into clk through two flops.
 
 `timescale 1ns / 1ps
 
@@ -23,6 +24,7 @@ module pledac_digital (
 
     logic clk_rst_n;
     logic cal_rst_n;
+    logic bypass_strap;
     logic run;
     logic [9:0] code_q;
 
@@ -41,11 +43,18 @@ module pledac_digital (
         .q     (cal_rst_n)
     );
 
+    // The strap is held by a latch that is open while rst_n is low, so the
+    // sequencer, which reads it two cal_clk edges after release, sees the value
+    // at reset release even without a cal_clk edge during reset.
+    always_latch
+        if (!rst_n)
+            bypass_strap <= cal_bypass;
+
     // trim sequencer
     pledac_sequencer sequencer (
         .cal_clk    (cal_clk),
         .rst_n      (cal_rst_n),
-        .cal_bypass (cal_bypass),
+        .cal_bypass (bypass_strap),
         .cmp_out    (cmp_out),
         .trim       (trim),
         .cal_sel    (cal_sel),

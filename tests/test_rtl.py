@@ -66,6 +66,19 @@ def test_bench_sees_missing_wait(tmp_path):
     assert "inside the bias wait" in log
 
 
+def test_bench_sees_strap_change_after_release(tmp_path):
+    # A sequencer that reads cal_bypass from the port sees the testbench turn it over after reset
+    # release, so both runs must fail.
+    digital = (RTL / "pledac_digital.sv").read_text()
+    assert ".cal_bypass (bypass_strap)," in digital
+    variant = tmp_path / "pledac_digital.sv"
+    variant.write_text(digital.replace(".cal_bypass (bypass_strap),", ".cal_bypass (cal_bypass),"))
+    binary = compile_bench(tmp_path, [variant, SOURCES[1], SOURCES[2]])
+    for bypass in (0, 1):
+        figures, log = run_bench(binary, bypass)
+        assert figures["errors"] > 0, log
+
+
 def test_parser_rejects_empty_log():
     with pytest.raises(BenchOutputError):
         parse_bench("")
