@@ -12,7 +12,7 @@ MERGED := build/merged/outstage.spice
 STIMULUS := benches/harness.spice benches/core_static.spice benches/pledac_logic.spice
 BENCHES := step loop function startup calibrate rtl latch_tran
 
-.PHONY: all test pytest signoff tables sfdr tolerance rounds crossings plots layout layout_png $(BENCHES)
+.PHONY: all test pytest signoff tables sfdr tolerance rounds crossings plots layout layout_png flow $(BENCHES)
 
 all: $(VVP) $(CORE) $(STIMULUS) $(GDS) $(MERGED)
 
@@ -55,6 +55,10 @@ tables:
 # one bench at one corner, for example make step CORNER=ss_cold
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic through the OpenROAD flow, with slack, violations, power and area
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/signoff/flow
 
 # the main run: SFDR at one corner, with its spectrum copied to build/
 sfdr: all
