@@ -301,3 +301,18 @@ every sfdr run printed that row as not measured (the model is not built), and `b
 took any unmeasured row as a run without figures, flagged the round-1 SFDR run although it gave 64.47 dB.
 Fix: each bench is judged on the rows that it must measure (sfdr and supply power for sfdr), and the 24 logs
 of that round were judged again with the fixed rule.
+
+## Logic and flow
+
+**The bypass strap was read after reset release.** The sequencer sampled `cal_bypass` on its first `cal_clk`
+edge after the synchronised reset, two or three `cal_clk` edges after `rst_n` rose, so a strap that changed
+in that window still took effect. A flop loaded while `rst_n` was low did not fix it either, because the
+conversion benches release reset at 2 ns with no `cal_clk` edge before, so that flop stayed unknown and the
+sequencer calibrated instead of bypassing. Fix: `pledac_digital` holds the strap in a latch that is open
+while `rst_n` is low. The RTL testbench now turns the strap over 1 ns after release in both runs and checks
+that nothing changes. The logic recorded for the SFDR tone is the same, line for line, before and after.
+
+**Flow close to its time budget.** The first whole flow took 294 CPU s at a load of about 9, most of it in
+pin access and detailed routing of first-metal shorts. Fix: two sites of padding in global placement and
+one in detailed placement, 204 CPU s at load 7 to 8 (`make flow`). A utilisation of 25% and a placement
+density of 0.40 were slower (285 and 270 CPU s).
