@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-# Static model bench: one corner and one mismatch sample
-#
-# One ngspice session keeps one mismatch draw. It reads every unary cell and trim branch, the
-# binary cells, the dummy LSB and the half step by operating point with the CAL and REF buses
-# held at their voltage during a search, then finds the comparator's offset on the free buses
-# by bisection of a test current and takes its noise from .noise. The search and the DNL and
-# INL are computed in pledac/model.py.
+# Static model bench: the currents and the comparator of one mismatch sample, then the model
 
 import math
 import os
@@ -136,7 +130,7 @@ alter vhold_on dc = 1
 {select_all}
 {branch_ops}
 
-* binary bits one by one, onto b_n held at the bus voltage
+* binary bits onto b_n held at the bus voltage, each read at its own switch
 alter vbn dc = $bus
 alter vref_sel dc = 0
 op

@@ -21,9 +21,10 @@ BINARY_WEIGHTS = (1, 2, 4, 8, 16)
 DUMMY_LSB = 1
 HALF_STEP_LSB = 0.125
 
-# Random offset of the comparator at one sigma, in LSB, from the model bench's offset_lsb over
-# seeds 1 to 20 at tt (signoff sim signoff/pledac.toml model --corner tt --samples 20).
-COMPARATOR_SIGMA_LSB = 0.06
+# Random offset of the comparator at one sigma, in LSB: the model bench's offset_lsb over seeds 1
+# to 20 at tt (signoff sim signoff/pledac.toml model --corner tt --samples 20, commit 24925c3) gave
+# 0.0497 LSB (1.32 mV) about a mean of -0.010 LSB.
+COMPARATOR_SIGMA_LSB = 0.05
 
 
 class ModelError(ValueError):
