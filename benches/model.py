@@ -396,7 +396,9 @@ def main():
     print(f"offset_mv = {offset_lsb * volts_per_lsb * 1e3:.3f}")
     print(f"offset_lsb = {offset_lsb:.4f}")
     print(f"transresistance_mv_per_lsb = {volts_per_lsb * 1e3:.3f}")
-    print("* comparator noise: .noise estimate at the latch inputs with clk low, not a periodic noise")
+    print("* noise: an estimate by .noise of v(cal) - v(ref) at the latch inputs from 1 kHz to 20 GHz, with clk low "
+          "(precharge), cell 0 on CAL and REF on; ngspice has no periodic noise, so the latch's own noise "
+          "while it regenerates is not in it")
     print(f"noise_mv_rms = {noise_v * 1e3:.4f}")
     print(f"noise_lsb_rms = {comparator.noise_lsb:.5f}")
     print(f"sfdr_db = {sfdr_db:.2f}")
