@@ -356,8 +356,6 @@ def main():
     try:
         folder, header, netlist = signoff_environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-        # The kit's models read in half the time with this ngspice switch, with the same results.
-        (folder / ".spiceinit").write_text("set skywaterpdk\n")
         log = run_deck(deck(header, netlist), folder, "model")
         values = printed_values(log)
         cells, binary, reference = measurements(values)
