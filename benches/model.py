@@ -7,8 +7,6 @@ import pathlib
 import re
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from pledac import model  # noqa: E402
@@ -88,8 +86,6 @@ let lsb = 62.5e-6 / 16
 set lsb = "$&lsb"
 let high = supply
 set high = "$&high"
-let half = supply / 2
-set half = "$&half"
 
 * combining nodes at V_CN of this corner
 op
@@ -255,7 +251,7 @@ def nominal_header(header, folder):
 
 
 def nominal_operating_points():
-    """The lone cell's current at V_CN for each trim branch state, then the binary bits."""
+    """The lone cell's current at V_CN for each trim branch state."""
     blocks = []
     for code in BRANCH_CODES:
         blocks.append("\n".join([trim_levels(code), "op", f"let nominal_{code} = -i(vnode)",
@@ -312,10 +308,31 @@ def nominal_deck(header, netlist):
                           bit_reads=bit_reads())
 
 
-def printed_values(log):
-    """Every 'name = number' line of the log, the last one of each name kept."""
+def printed_to(text, path):
+    """Each print of the control script sent to a file of its own, one name a line.
+
+    ngspice writes its notes on stderr into the log unbuffered, and one landed inside a printed
+    number, so the values do not go through the log.
+    """
+    def one_per_line(match):
+        return "\n".join(f"{match.group(1)}print {name} >> {path}" for name in match.group(2).split())
+    return re.sub(r"^(\s*)print (.+)$", one_per_line, text, flags=re.MULTILINE)
+
+
+def run_for_values(text, folder, name):
+    """Run a deck and read back the values it printed."""
+    path = pathlib.Path(folder) / f"{name}.values"
+    path.unlink(missing_ok=True)
+    run_deck(printed_to(text, path.name), folder, name)
+    if not path.is_file():
+        raise WaveformError(f"{name} printed no values")
+    return printed_values(path.read_text())
+
+
+def printed_values(text):
+    """Every 'name = number' line, the last one of each name kept."""
     values = {}
-    for name, number in re.findall(r"^(\w+) = (\S+)\s*$", log, re.MULTILINE):
+    for name, number in re.findall(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE):
         try:
             values[name] = float(number)
         except ValueError:
@@ -333,7 +350,7 @@ def take(values, name):
 
 
 def measurements(values):
-    """Cells, binary bits and references in amps, and the comparator in volts and LSB."""
+    """Unary cells, binary bits and the REF bus current, in amps."""
     cells = []
     for k in range(CELLS):
         fixed = take(values, f"cell_0_{k}")
@@ -356,16 +373,15 @@ def main():
     try:
         folder, header, netlist = signoff_environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-        log = run_deck(deck(header, netlist), folder, "model")
-        values = printed_values(log)
+        values = run_for_values(deck(header, netlist), folder, "model")
         cells, binary, reference = measurements(values)
         dummy = take(values, "dummy")
         half_step = take(values, "half_step")
         offset_lsb = take(values, "offset_lsb")
         transresistance = take(values, "transresistance")
         noise_v = take(values, "noise_v_rms")
-        nominal_log = run_deck(nominal_deck(nominal_header(header, folder), netlist), folder, "nominal")
-        nominal_cell, nominal_binary = nominal_measurements(printed_values(nominal_log))
+        nominal = run_for_values(nominal_deck(nominal_header(header, folder), netlist), folder, "nominal")
+        nominal_cell, nominal_binary = nominal_measurements(nominal)
     except WaveformError as problem:
         print(f"model: {problem}")
         return 1

@@ -21,10 +21,11 @@ BINARY_WEIGHTS = (1, 2, 4, 8, 16)
 DUMMY_LSB = 1
 HALF_STEP_LSB = 0.125
 
-# Random offset of the comparator at one sigma, in LSB: the model bench's offset_lsb over seeds 1
-# to 20 at tt (signoff sim signoff/pledac.toml model --corner tt --samples 20, commit 24925c3) gave
-# 0.0497 LSB (1.32 mV) about a mean of -0.010 LSB.
-COMPARATOR_SIGMA_LSB = 0.05
+# Random offset of the comparator at one sigma, in LSB: the model bench's offset_lsb at tt over
+# seeds 1 to 20 (signoff sim signoff/pledac.toml model --corner tt --samples 20, commit e9895a1)
+# gave 0.0438 LSB (1.17 mV) about a mean of -0.009 LSB. Seeds 1 and 14 gave no value in that run,
+# because an ngspice note split a printed line of the log, so the figure is over the other 18.
+COMPARATOR_SIGMA_LSB = 0.044
 
 
 class ModelError(ValueError):
