@@ -47,7 +47,8 @@ vref_sel ref_sel 0 {{vdd}}
 vnode node 0 0.6
 vbn bnode 0 0.6
 
-* unary cells, each through its own meter onto CAL
+* unary cells, each through its own meter onto CAL, and on its run path through a copy of its
+* switch in the output stage (4 um, gate at the supply) onto the node
 {cells}
 
 * binary segment, dummy LSB and half step on REF, code 0
@@ -126,22 +127,20 @@ alter vhold_on dc = 1
 {select_all}
 {branch_ops}
 
-* binary bits onto b_n held at the bus voltage, each read at its own switch
-alter vbn dc = $bus
+* every cell on its run path at mid code, and the binary bits onto b_n at V_CN, each read at
+* its own switch, as the converter runs
+{select_none}
+{mid_code}
+alter vhold_on dc = 0
 alter vref_sel dc = 0
 op
+{run_reads}
 {bit_reads}
 alter vref_sel dc = $high
-alter vbn dc = $node
 destroy all
 
 * back to the search state of cell 0 at mid code, buses free
-alter vhold_on dc = 0
-{select_first}
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = $high
+alter vsel0 dc = $high
 
 * Threshold by bisection of the test current into CAL. Each run is one strobe from the
 * precharged state, since the buses settle within a few nanoseconds of the strobe before it.
@@ -261,8 +260,11 @@ def nominal_operating_points():
 
 def unary_lines():
     selects = "\n".join(f"vsel{k} sel{k} 0 {'{vdd}' if k == 0 else 0}" for k in range(CELLS))
-    cells = "\n".join(f"xcell{k} node cal{k} sel{k} t0 t1 t2 t3 vb_src vb_cas vdd vss unary_source\n"
-                      f"vmeter{k} cal{k} cal 0" for k in range(CELLS))
+    cells = "\n".join(f"xcell{k} run{k} cal{k} sel{k} t0 t1 t2 t3 vb_src vb_cas vdd vss unary_source\n"
+                      f"vmeter{k} cal{k} cal 0\n"
+                      f"xsteer{k} steer{k} vdd run{k} vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 "
+                      f"pd=4.58 ps=9.16\n"
+                      f"vrun{k} node steer{k} 0" for k in range(CELLS))
     return selects, cells
 
 
@@ -287,6 +289,10 @@ def branch_operating_points():
     return "\n".join(blocks)
 
 
+def run_reads():
+    return "\n".join(f"let run_{k} = i(vrun{k})\nprint run_{k}" for k in range(CELLS))
+
+
 def bit_reads():
     lines = []
     for bit in range(len(model.BINARY_WEIGHTS)):
@@ -298,7 +304,8 @@ def deck(header, netlist):
     selects, cells = unary_lines()
     return CIRCUIT.format(header=header, netlist=netlist, selects=selects, cells=cells,
                           select_all="\n".join(f"alter vsel{k} dc = $high" for k in range(CELLS)),
-                          select_first="\n".join(f"alter vsel{k} dc = 0" for k in range(1, CELLS)),
+                          select_none="\n".join(f"alter vsel{k} dc = 0" for k in range(CELLS)),
+                          mid_code=trim_levels(model.TRIM_MID), run_reads=run_reads(),
                           branch_ops=branch_operating_points(), bit_reads=bit_reads(),
                           range=SEARCH_RANGE_LSB, steps=BISECTION_STEPS, strobe=STROBE, stop=STOP)
 
@@ -355,7 +362,9 @@ def measurements(values):
     for k in range(CELLS):
         fixed = take(values, f"cell_0_{k}")
         branches = [take(values, f"cell_{code}_{k}") - fixed for code in BRANCH_CODES[1:]]
-        cells.append(model.Cell(fixed, tuple(branches)))
+        calibrated = model.Cell(fixed, tuple(branches))
+        cells.append(model.Cell(fixed, tuple(branches),
+                                take(values, f"run_{k}") - model.cell_current(calibrated, model.TRIM_MID)))
     return cells, binary_bits(values), take(values, "reference")
 
 
@@ -401,6 +410,7 @@ def main():
     print(f"dummy_error_lsb = {dummy / lsb - 1:.4f}")
     print(f"half_step_error_lsb = {half_step / lsb - model.HALF_STEP_LSB:.4f}")
     print(f"reference_lsb = {reference / lsb:.4f}")
+    print(f"run_shift_max_lsb = {max(abs(cell.run_shift) for cell in cells) / lsb:.4f}")
     print(f"dnl_raw_lsb = {result.dnl_raw:.4f}")
     print(f"inl_raw_lsb = {result.inl_raw:.4f}")
     print(f"dnl_cal_lsb = {result.dnl_cal:.4f}")

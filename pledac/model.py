@@ -34,9 +34,11 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Cell:
-    """A unary cell in amps: its current with every trim branch off, and each branch, bit 0 first."""
+    """A unary cell in amps: its current with every trim branch off and each branch, bit 0 first, as the
+    comparator sees them on CAL, and what the cell gains on its run path through its switch to the node."""
     fixed: float
     branches: tuple
+    run_shift: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -67,7 +69,7 @@ def finite(name, values):
 def check_cell(cell):
     if len(cell.branches) != TRIM_BITS:
         raise ModelError(f"a cell has {len(cell.branches)} trim branches, expected {TRIM_BITS}")
-    finite("a cell", [cell.fixed, *cell.branches])
+    finite("a cell", [cell.fixed, *cell.branches, cell.run_shift])
 
 
 def check_cells(cells):
@@ -129,12 +131,15 @@ def search_all(cells, reference_amps, comparator, seed):
 # transfer and linearity
 
 def transfer(cells, codes, binary):
-    """Output current of every input code, with thermometer output j driving cell order[j]."""
+    """Output current of every input code, with thermometer output j driving cell order[j].
+
+    The cells run through their switches at the node, where each differs from the CAL bus by its run_shift.
+    """
     check_cells(cells)
     binary = check_binary(binary)
     if len(codes) != CELLS:
         raise ModelError(f"{len(codes)} trim codes, expected {CELLS}")
-    trimmed = [cell_current(cell, code) for cell, code in zip(cells, codes)]
+    trimmed = [cell_current(cell, code) + cell.run_shift for cell, code in zip(cells, codes)]
     unary = np.concatenate([[0.0], np.cumsum([trimmed[k] for k in centroid_order(CELLS)])])
     values = np.empty(CODES)
     for code in range(CODES):
