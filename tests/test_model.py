@@ -202,3 +202,24 @@ def test_dead_converter_has_no_linearity():
 def test_ideal_static_converter_gives_the_quantiser_sfdr():
     sfdr_db = model.static_sfdr(ideal_cells(), [model.TRIM_MID] * model.CELLS, model.nominal_binary())
     assert 65 < sfdr_db < 75
+
+
+# run path
+
+def test_run_shift_reaches_the_transfer_but_not_the_search():
+    # A cell that gives 0.6 LSB more on its run path than on CAL keeps its mid code, since the
+    # comparator sees the CAL path, and its carry shows the 0.6 LSB.
+    nominal = model.nominal_cell()
+    shifted = model.Cell(nominal.fixed, nominal.branches, 0.6 * LSB)
+    cells = ideal_cells()
+    cells[5] = shifted
+    codes = model.search_all(cells, ideal_reference(), QUIET, seed=0)
+    assert codes[5] == model.TRIM_MID
+    dnl, _ = model.worst_dnl_inl(cells, codes, model.nominal_binary())
+    assert dnl == pytest.approx(0.6, abs=0.03)
+
+
+def test_run_shift_must_be_finite():
+    nominal = model.nominal_cell()
+    with pytest.raises(model.ModelError):
+        model.check_cell(model.Cell(nominal.fixed, nominal.branches, math.nan))
