@@ -316,3 +316,26 @@ that nothing changes. The logic recorded for the SFDR tone is the same, line for
 pin access and detailed routing of first-metal shorts. Fix: two sites of padding in global placement and
 one in detailed placement, 204 CPU s at load 7 to 8 (`make flow`). A utilisation of 25% and a placement
 density of 0.40 were slower (285 and 270 CPU s).
+
+## Static model
+
+**Binary bits lost current on their run path.** Once the model took each cell on its run path and the binary
+bits onto b_n at V_CN, as the converter runs, the calibrated DNL at ss_hot rose from 0.32 to 0.36 LSB and,
+with the comparator offset forced to +3 sigma, to 0.53 LSB, over the 0.5 LSB limit (`signoff sim
+signoff/pledac.toml model --corner ss_hot --samples 10` at commit 82c2257, schematic). In sample 10 the
+binary segment gave 30.41 LSB on its run path and 30.78 LSB on the REF path that the search compares with,
+bit 3 and bit 4 being 2.4% and 1.5% low. The steering pairs of bits 2 to 4 ran at twice the unary pair's
+current density, so their drop left the bit cascodes too little V_DS on b_n at V_CN, which the REF bus
+at 0.71 V does not show. Calibration trims every unary cell to the REF path, so the loss appeared at all
+31 carries. Fix: the pairs of bits 2 to 4 at the unary pair's 31 uA/um (0.5, 1 and 2 um). The same run gives
+0.17 LSB of calibrated DNL at ss_hot (commit 35b2235), and 0.28 and 0.30 LSB with the offset at +3 and -3 sigma.
+
+**Comparator runs that lost a value by chance.** Two of twenty samples of the first comparator-offset run
+gave no offset, because an ngspice note on stderr ("Starting dynamic gmin stepping") landed inside a printed
+number in the merged log. Fix: the model bench prints its values to a file of their own.
+
+**Fatal model check at ss_cold.** Every ss_cold sample of the first model bench stopped with "Pclm is not
+positive" on the bias start-up device, even without mismatch, because the bench wrote its own ngspice
+start-up file in the run folder and so replaced the one from signoff, which sets `ng_nomodcheck` and
+`ngbehavior=hsa`. Fix: the bench leaves the start-up file to signoff. The figures taken without `hsa` moved
+cell currents by about 1% and were run again.
