@@ -12,10 +12,10 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from pledac import bench_timing as timing  # noqa: E402
-from pledac import function, headroom, logic_record, spectrum, step  # noqa: E402
+from pledac import dynamic, function, headroom, logic_record, spectrum, step  # noqa: E402
 from pledac.floorplan import centroid_order  # noqa: E402
 from pledac.linearity import LinearityError  # noqa: E402
-from pledac.ngspice import run_deck, signoff_environment, signoff_folder  # noqa: E402
+from pledac.ngspice import finish_deck, signoff_environment, signoff_folder, start_deck  # noqa: E402
 from pledac.spice_text import numbered, wrap  # noqa: E402
 from pledac.wrdata import WaveformError, read_wrdata  # noqa: E402
 
@@ -35,6 +35,7 @@ FINE_SPECTRUM = ".options reltol=1e-4 abstol=1e-13 vntol=1e-7 trtol=4 klu"
 FINE_TIGHT = ".options reltol=1e-5 abstol=1e-13 vntol=1e-7 trtol=1 klu"
 TOLERANCES = {
     "sfdr": {"normal": (FINE_SPECTRUM, "1n"), "tight": (FINE_TIGHT, "0.5n")},
+    "dynamic": {"normal": (FINE_SPECTRUM, "1n"), "tight": (FINE_TIGHT, "0.5n")},
     "function": {"normal": (COARSE, "1n"), "tight": (FINE, "0.5n")},
     "step": {"normal": (FINE, "1n"), "tight": (FINE_TIGHT, "0.5n")},
 }
@@ -150,6 +151,75 @@ def sfdr_figures(folder, header):
         raise WaveformError(f"fundamental is {result.fund_v:.4g} V peak, not within {spectrum.VALID_WINDOW_DB:g} dB "
                             f"of {spectrum.FULL_SCALE_PEAK:g} V, so no SFDR is given")
     print(f"sfdr_db = {result.sfdr_db:.3f}")
+    return result
+
+
+def model_inputs(folder):
+    """The dynamic model with its inputs from the short core run in folder/dynamic."""
+    if (folder / "dynamic" / "failed").exists():
+        raise WaveformError((folder / "dynamic" / "failed").read_text().strip())
+    codes = dynamic.dynamic_codes()
+    t0s = [timing.t0(k) for k in range(len(codes))]
+    wave = read_wrdata(folder / "dynamic" / "dynamic.data", ["time", "vdiff", "supply", *SWITCHES])
+    time, vdiff = wave["time"], wave["vdiff"]
+    supply = float(np.median(wave["supply"]))
+
+    settled = {}
+    for code, level in dynamic.settled_levels(time, vdiff, codes, t0s, timing.PERIOD):
+        settled.setdefault(code, []).append(level)
+    by_code = {code: float(np.mean(levels)) for code, levels in settled.items()}
+    levels = dynamic.fit_levels(list(by_code), list(by_code.values()))
+    instants = dynamic.switching_instants(time, [wave[name] for name in SWITCHES], supply, codes, t0s, timing.PERIOD)
+    table = dynamic.measure_transitions(time, vdiff, codes, t0s, timing.PERIOD, by_code, instants)
+    return dynamic.Model(levels, instants, table)
+
+
+def model_figures(folder, transistor):
+    """Model SFDR from the core run, and its gap to the transistor figure when that exists."""
+    model = model_inputs(folder)
+    codes = timing.tone_codes()
+    t0s = [timing.t0(k) for k in range(len(codes))]
+    t_start = timing.t0(timing.SFDR_SETTLE)
+    tone = lambda variant, transition=True: dynamic.model_spectrum(variant, codes, t0s, t_start, timing.PERIOD,
+                                                                   transition)
+
+    full = tone(model)
+    without = tone(model, transition=False)
+    swing = float(model.levels([dynamic.FULL_SCALE])[0] - model.levels([0])[0])
+    static_only = tone(dynamic.Model(model.levels, model.instants.common(), None))
+    skew_only = tone(dynamic.Model(dynamic.ideal_levels(swing), model.instants, None))
+
+    print(f"model_fund_v = {full.result.fund_v:.6g}")
+    if not spectrum.fundamental_valid(full.result.fund_v):
+        raise WaveformError(f"the model's fundamental is {full.result.fund_v:.4g} V peak, so no model SFDR is given")
+    print(f"model_static_sfdr_db = {static_only.result.sfdr_db:.3f}")
+    print(f"model_skew_sfdr_db = {skew_only.result.sfdr_db:.3f}")
+    print(f"model_without_transition_sfdr_db = {without.result.sfdr_db:.3f}")
+    print(f"model_spur_bin = {full.result.spur_bin}")
+    print(f"transition_share = {dynamic.transition_share(full, without):.3f}")
+    print(f"model_sfdr_db = {full.result.sfdr_db:.3f}")
+    if transistor is not None:
+        print(f"sfdr_gap_db = {abs(full.result.sfdr_db - transistor.sfdr_db):.3f}")
+
+
+def sfdr_bench_figures(folder, header):
+    """Transistor SFDR, then the model's, each given only when its own run and measures are whole."""
+    problems = []
+    transistor = None
+    try:
+        transistor = sfdr_figures(folder, header)
+    except WaveformError as problem:
+        problems.append(str(problem))
+    try:
+        model_figures(folder, transistor)
+    except WaveformError as problem:
+        problems.append(f"model: {problem}")
+    if problems:
+        raise WaveformError("; ".join(problems))
+
+
+def dynamic_figures(folder, header):
+    model_figures(folder, None)
 
 
 def function_figures(folder, header):
@@ -203,15 +273,17 @@ def probes(netlist):
     return found
 
 
-def simulate(name, tolerance, folder, header, netlist):
-    """Record the logic, then run the converter deck in the folder."""
-    codes = {"sfdr": timing.tone_codes, "step": timing.step_codes, "function": timing.function_codes}[name]()
+def prepare(name, tolerance, folder, header, netlist):
+    """Record the logic into the folder and return the converter deck."""
+    codes = {"sfdr": timing.tone_codes, "step": timing.step_codes, "function": timing.function_codes,
+             "dynamic": dynamic.dynamic_codes}[name]()
     stop = timing.t0(len(codes) - 1) + timing.PERIOD
     changes = logic_record.record(codes, folder)
     lead = timing.t0(0) - logic_record.cal_done_time(changes)
     if lead <= 0:
         raise WaveformError("cal_done rose after the first code reached the latches")
-    print(f"cal_done_lead_ns = {lead * 1e9:.1f}")
+    if name != "dynamic":
+        print(f"cal_done_lead_ns = {lead * 1e9:.1f}")
 
     saves, lets, columns = ["outp", "outn"], ["let vdiff = v(outp) - v(outn)"], ["vdiff"]
     if name == "sfdr":
@@ -220,6 +292,10 @@ def simulate(name, tolerance, folder, header, netlist):
         columns += ["supply", "supply_current"]
         (folder / "sfdr_window.data").write_text(
             f" t_start period\n {timing.t0(timing.SFDR_SETTLE):.9e} {timing.PERIOD:.9e}\n")
+    elif name == "dynamic":
+        saves += ["vdda", *SWITCHES]
+        lets += ["let supply = v(vdda)"]
+        columns += ["supply", *SWITCHES]
     elif name == "step":
         nets = probes(netlist)
         saves += ["clk", "vdda", f"{CORE}.xcell15.top", f"{CORE}.xcell15.src", *nets.values(), *SWITCHES]
@@ -228,13 +304,41 @@ def simulate(name, tolerance, folder, header, netlist):
         lets += [f"let {key} = v({net})" for key, net in nets.items()]
         lets.append(wrap(["wrdata", "step_switches.data"] + SWITCHES))
         columns += ["clock", "supply", *nets, "cascode_vds"]
-    deck = write_deck(name, codes, stop, saves, lets, columns, header, netlist, tolerance, changes)
-    run_deck(deck, folder, name)
+    return write_deck(name, codes, stop, saves, lets, columns, header, netlist, tolerance, changes)
+
+
+def simulate(name, tolerance, folder, header, netlist):
+    """Record the logic, then run the converter deck in the folder.
+
+    The sfdr bench also runs the dynamic model's short core run in folder/dynamic, as a second
+    ngspice process beside the tone, so the bench takes no longer.
+    """
+    runs = {name: folder}
+    if name in ("sfdr", "dynamic"):
+        runs["dynamic"] = folder / "dynamic"
+        runs["dynamic"].mkdir(exist_ok=True)
+        (runs["dynamic"] / "failed").unlink(missing_ok=True)
+    decks = {deck: prepare(deck, tolerance, place, header, netlist) for deck, place in runs.items()}
+    started = {deck: start_deck(text, runs[deck], deck) for deck, text in decks.items()}
+    failed = {}
+    for deck, run in started.items():
+        try:
+            finish_deck(run)
+        except WaveformError as problem:
+            failed[deck] = str(problem)
+        print(f"{deck}_cpu_s = {run.cpu_seconds:.1f}")
+
+    # A failed core run leaves a partial record, so it is marked and the model gives no value.
+    if "dynamic" in failed:
+        (runs["dynamic"] / "failed").write_text(failed["dynamic"] + "\n")
+    if name in failed:
+        raise WaveformError(failed[name])
 
 
 def main():
     parser = argparse.ArgumentParser(description="one conversion bench at the corner that signoff sets")
-    parser.add_argument("bench", choices=["sfdr", "step", "function"])
+    parser.add_argument("bench", choices=["sfdr", "step", "function", "dynamic"],
+                        help="dynamic runs the model's short core run alone")
     parser.add_argument("--tolerance", choices=["normal", "tight"], default="normal")
     parser.add_argument("--figures-only", action="store_true",
                         help="take the figures from the data files already in SIGNOFF_DIR")
@@ -252,7 +356,8 @@ def main():
     try:
         if not arguments.figures_only:
             simulate(name, arguments.tolerance, folder, header, netlist)
-        {"sfdr": sfdr_figures, "step": step_figures, "function": function_figures}[name](folder, header)
+        {"sfdr": sfdr_bench_figures, "step": step_figures, "function": function_figures,
+         "dynamic": dynamic_figures}[name](folder, header)
     except (WaveformError, LinearityError) as problem:
         print(f"{name}: {problem}")
         return 1

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+from dataclasses import dataclass
 
 from .wrdata import WaveformError
 
@@ -24,14 +25,36 @@ def signoff_environment():
     return pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def run_deck(deck, folder, name):
-    """Write the deck as NAME.spice in the folder, run it in batch mode and return its log."""
+@dataclass
+class Run:
+    process: subprocess.Popen
+    path: pathlib.Path
+    out: object
+    cpu_seconds: float = 0.0
+
+
+def start_deck(deck, folder, name):
+    """Write the deck as NAME.spice in the folder and start ngspice on it in batch mode."""
     path = pathlib.Path(folder) / f"{name}.spice"
     path.write_text(deck)
-    log = path.with_suffix(".log")
-    with log.open("w") as out:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    out = path.with_suffix(".log").open("w")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    return Run(process, path, out)
+
+
+def finish_deck(run):
+    """Wait for a deck from start_deck, keep its CPU time and return its log."""
+    _, status, usage = os.wait4(run.process.pid, 0)
+    run.process.returncode = os.waitstatus_to_exitcode(status)
+    run.out.close()
+    run.cpu_seconds = usage.ru_utime + usage.ru_stime
+    log = run.path.with_suffix(".log")
     text = log.read_text()
-    if status.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise WaveformError(f"ngspice failed on {path.name}, see {log}")
+    if run.process.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
+        raise WaveformError(f"ngspice failed on {run.path.name}, see {log}")
     return text
+
+
+def run_deck(deck, folder, name):
+    """Write the deck as NAME.spice in the folder, run it in batch mode and return its log."""
+    return finish_deck(start_deck(deck, folder, name))

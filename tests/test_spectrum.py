@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from pledac import spectrum  # noqa: E402
+from pledac import dynamic, spectrum  # noqa: E402
 
 PERIOD = 5e-9
 RECORD = 128
@@ -235,11 +235,32 @@ def write_run(folder, amplitude=PEAK, count=TOTAL, current=SUPPLY_CURRENT):
     return time, value
 
 
+def write_core_run(folder):
+    """The dynamic model's core run, from an ideal converter whose cells all switch 0.3 ns after t0."""
+    from test_dynamic import even_instants, sp_lines, synthetic_run
+
+    codes = dynamic.dynamic_codes()
+    model = dynamic.Model(dynamic.ideal_levels(2 * PEAK), even_instants(), None)
+    time, vdiff, t0s = synthetic_run(model, codes)
+    lines = sp_lines(time, codes, t0s, even_instants(), SUPPLY)
+    (folder / "dynamic").mkdir()
+    names = ["time", "vdiff", "supply"] + [f"xdut.xcore.sp{k}" for k in range(dynamic.UNARY)]
+    write_wrdata(folder / "dynamic" / "dynamic.data", names, [time, vdiff, np.full_like(time, SUPPLY)] + lines)
+
+
 def test_post_prints_figures(tmp_path):
     time, value = write_run(tmp_path)
     completed = run_post(tmp_path)
+    assert completed.returncode == 1
+    assert "dynamic.data: file not found" in completed.stdout
+    assert "sfdr_gap_db" not in completed.stdout
+
+    write_core_run(tmp_path)
+    completed = run_post(tmp_path)
     assert completed.returncode == 0, completed.stdout + completed.stderr
     printed = figures(completed.stdout)
+    assert printed["model_sfdr_db"] == pytest.approx(68.6, abs=0.3)
+    assert printed["sfdr_gap_db"] == pytest.approx(abs(printed["model_sfdr_db"] - printed["sfdr_db"]), abs=2e-3)
     direct = spectrum.sfdr(time, value, T_START)
     assert printed["sfdr_db"] == pytest.approx(direct.sfdr_db, abs=0.01)
     assert printed["fund_v"] == pytest.approx(direct.fund_v, rel=1e-4)
