@@ -72,6 +72,7 @@ rloadn vdda outn 50
 cloadn vdda outn 2p
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saves}
@@ -111,6 +112,7 @@ INNER = {
     "reg": "xaup.reg",
 }
 SWITCHES = [f"{CORE}.sp{k}" for k in range(31)]
+SWITCHES_N = [f"{CORE}.sn{k}" for k in range(31)]
 
 
 def ns(seconds):
@@ -160,16 +162,16 @@ def model_inputs(folder):
         raise WaveformError((folder / "dynamic" / "failed").read_text().strip())
     codes = dynamic.dynamic_codes()
     t0s = [timing.t0(k) for k in range(len(codes))]
-    wave = read_wrdata(folder / "dynamic" / "dynamic.data", ["time", "vdiff", "supply", *SWITCHES])
+    wave = read_wrdata(folder / "dynamic" / "dynamic.data", ["time", "vdiff", *SWITCHES, *SWITCHES_N])
     time, vdiff = wave["time"], wave["vdiff"]
-    supply = float(np.median(wave["supply"]))
 
     settled = {}
     for code, level in dynamic.settled_levels(time, vdiff, codes, t0s, timing.PERIOD):
         settled.setdefault(code, []).append(level)
     by_code = {code: float(np.mean(levels)) for code, levels in settled.items()}
     levels = dynamic.fit_levels(list(by_code), list(by_code.values()))
-    instants = dynamic.switching_instants(time, [wave[name] for name in SWITCHES], supply, codes, t0s, timing.PERIOD)
+    instants = dynamic.switching_instants(time, [wave[name] for name in SWITCHES], [wave[name] for name in SWITCHES_N],
+                                          codes, t0s, timing.PERIOD)
     table = dynamic.measure_transitions(time, vdiff, codes, t0s, timing.PERIOD, by_code, instants)
     return dynamic.Model(levels, instants, table)
 
@@ -293,9 +295,8 @@ def prepare(name, tolerance, folder, header, netlist):
         (folder / "sfdr_window.data").write_text(
             f" t_start period\n {timing.t0(timing.SFDR_SETTLE):.9e} {timing.PERIOD:.9e}\n")
     elif name == "dynamic":
-        saves += ["vdda", *SWITCHES]
-        lets += ["let supply = v(vdda)"]
-        columns += ["supply", *SWITCHES]
+        saves += [*SWITCHES, *SWITCHES_N]
+        columns += [*SWITCHES, *SWITCHES_N]
     elif name == "step":
         nets = probes(netlist)
         saves += ["clk", "vdda", f"{CORE}.xcell15.top", f"{CORE}.xcell15.src", *nets.values(), *SWITCHES]

@@ -292,28 +292,31 @@ def switch_crossing(time, value, level, start, stop):
     inside = np.nonzero((time > start) & (time < stop))[0]
     for i in inside[1:]:
         low, high = value[i - 1] - level, value[i] - level
-        if low == 0 or low * high < 0:
+        if (low < 0 <= high) or (low > 0 >= high):
             return time[i - 1] + (time[i] - time[i - 1]) * low / (low - high)
     return None
 
 
-def switching_instants(time, sp_lines, supply, codes, t0s, period, order=None):
-    """Instant of each unary cell turning on and off, after t0, from the sp lines.
+def switching_instants(time, sp_lines, sn_lines, codes, t0s, period):
+    """Instant of each unary cell turning on and off, after t0, where its sp and sn gates cross.
 
-    Taken at the full-scale steps (0 to 1023 and back), where every cell moves, at half the supply.
+    Taken at the full-scale steps (0 to 1023 and back), where every cell moves. The latch driver's
+    crossing point is high, so sp alone at half the supply would put the turn-off 100 ps after the
+    turn-on at tt, while the pair steers half its current where the gates cross.
     """
     codes, t0s = check_codes(codes, t0s)
-    if len(sp_lines) != UNARY:
-        raise WaveformError(f"{len(sp_lines)} sp lines, not {UNARY}")
+    if len(sp_lines) != UNARY or len(sn_lines) != UNARY:
+        raise WaveformError(f"{len(sp_lines)} sp and {len(sn_lines)} sn lines, not {UNARY} each")
     on, off = None, None
     for n in range(1, len(codes)):
         if {codes[n - 1], codes[n]} != {0, FULL_SCALE}:
             continue
         found = []
-        for cell, line in enumerate(sp_lines):
-            instant = switch_crossing(time, line, supply / 2, t0s[n] - 0.2 * period, t0s[n] + 0.4 * period)
+        for cell, (sp, sn) in enumerate(zip(sp_lines, sn_lines)):
+            gap = np.asarray(sp, dtype=float) - np.asarray(sn, dtype=float)
+            instant = switch_crossing(time, gap, 0.0, t0s[n] - 0.2 * period, t0s[n] + 0.4 * period)
             if instant is None:
-                raise WaveformError(f"sp{cell} did not switch at the full-scale step at {t0s[n]:.4g} s")
+                raise WaveformError(f"sp{cell} and sn{cell} did not cross at the full-scale step at {t0s[n]:.4g} s")
             found.append(instant - t0s[n])
         if codes[n] == FULL_SCALE:
             on = found

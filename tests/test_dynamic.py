@@ -114,10 +114,11 @@ def synthetic_run(model, codes, points_per_period=200):
     return time, vdiff, t0s
 
 
-def sp_lines(time, codes, t0s, instants, supply=1.8, edge=50e-12):
-    """Ramps of each cell's sp line through half the supply at its instant, turning on and off."""
+def gate_lines(time, codes, t0s, instants, supply=1.8, edge=50e-12, crossing=0.8):
+    """sp and sn of every cell, crossing at crossing times the supply at the cell's instant, with the
+    level at half the supply passed 40 ps apart on and off, as a driver with a high crossing point."""
     order = dynamic.centroid_order()
-    lines = np.zeros((dynamic.UNARY, time.size))
+    sp = np.zeros((dynamic.UNARY, time.size))
     state = np.zeros(dynamic.UNARY)
     for n, code in enumerate(codes):
         on = np.zeros(dynamic.UNARY)
@@ -125,10 +126,13 @@ def sp_lines(time, codes, t0s, instants, supply=1.8, edge=50e-12):
         for cell in range(dynamic.UNARY):
             if on[cell] != state[cell]:
                 instant = t0s[n] + (instants.on[cell] if on[cell] else instants.off[cell])
-                ramp = np.clip((time - instant) / edge + 0.5, 0, 1)
-                lines[cell] += (on[cell] - state[cell]) * ramp * supply
+                ramp = np.clip((time - instant) / edge + crossing, 0, 1)
+                sp[cell] += (on[cell] - state[cell]) * ramp * supply
         state = on
-    return list(lines)
+    sn = np.zeros_like(sp)
+    for cell in range(dynamic.UNARY):
+        sn[cell] = np.interp(time, time + (crossing - 0.5) * 2 * edge, supply - sp[cell])
+    return list(sp), list(sn)
 
 
 def test_inputs_are_recovered_from_a_known_core_run():
@@ -139,7 +143,7 @@ def test_inputs_are_recovered_from_a_known_core_run():
     codes = dynamic.dynamic_codes()
     time, vdiff, t0s = synthetic_run(dynamic.Model(levels, instants, known), codes, dynamic.POINTS_PER_PERIOD)
 
-    found = dynamic.switching_instants(time, sp_lines(time, codes, t0s, instants), 1.8, codes, t0s, PERIOD)
+    found = dynamic.switching_instants(time, *gate_lines(time, codes, t0s, instants), codes, t0s, PERIOD)
     assert np.allclose(found.on, instants.on, atol=0.1e-12)
     assert np.allclose(found.off, instants.off, atol=0.1e-12)
 
@@ -215,6 +219,6 @@ def test_garbled_input_raises():
     time = np.linspace(0, t0s[-1] + PERIOD, 1000)
     flat = [np.zeros_like(time)] * 31
     with pytest.raises(WaveformError):
-        dynamic.switching_instants(time, flat, 1.8, codes, t0s, PERIOD)
+        dynamic.switching_instants(time, flat, flat, codes, t0s, PERIOD)
     with pytest.raises(WaveformError):
-        dynamic.switching_instants(time, flat[:30], 1.8, codes, t0s, PERIOD)
+        dynamic.switching_instants(time, flat[:30], flat, codes, t0s, PERIOD)

@@ -237,15 +237,16 @@ def write_run(folder, amplitude=PEAK, count=TOTAL, current=SUPPLY_CURRENT):
 
 def write_core_run(folder):
     """The dynamic model's core run, from an ideal converter whose cells all switch 0.3 ns after t0."""
-    from test_dynamic import even_instants, sp_lines, synthetic_run
+    from test_dynamic import even_instants, gate_lines, synthetic_run
 
     codes = dynamic.dynamic_codes()
     model = dynamic.Model(dynamic.ideal_levels(2 * PEAK), even_instants(), None)
     time, vdiff, t0s = synthetic_run(model, codes)
-    lines = sp_lines(time, codes, t0s, even_instants(), SUPPLY)
+    sp, sn = gate_lines(time, codes, t0s, even_instants(), SUPPLY)
     (folder / "dynamic").mkdir()
-    names = ["time", "vdiff", "supply"] + [f"xdut.xcore.sp{k}" for k in range(dynamic.UNARY)]
-    write_wrdata(folder / "dynamic" / "dynamic.data", names, [time, vdiff, np.full_like(time, SUPPLY)] + lines)
+    names = (["time", "vdiff"] + [f"xdut.xcore.sp{k}" for k in range(dynamic.UNARY)]
+             + [f"xdut.xcore.sn{k}" for k in range(dynamic.UNARY)])
+    write_wrdata(folder / "dynamic" / "dynamic.data", names, [time, vdiff] + sp + sn)
 
 
 def test_post_prints_figures(tmp_path):
