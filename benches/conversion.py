@@ -72,7 +72,6 @@ rloadn vdda outn 50
 cloadn vdda outn 2p
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saves}
