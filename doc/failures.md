@@ -339,3 +339,19 @@ positive" on the bias start-up device, even without mismatch, because the bench 
 start-up file in the run folder and so replaced the one from signoff, which sets `ng_nomodcheck` and
 `ngbehavior=hsa`. Fix: the bench leaves the start-up file to signoff. The figures taken without `hsa` moved
 cell currents by about 1% and were run again.
+
+## Dynamic model
+
+**Turn-off read 100 ps after turn-on.** The first dynamic model took each cell's switching instant where its
+sp line crossed VDD/2. The latch driver's crossing point is high by design, so that threshold put the
+turn-off about 100 ps after the turn-on at tt, the skew-only model gave 41 dB and the transition term's share
+of the largest spur came out at 15.8, which means nothing. Fix: the instant is where the cell's sp and sn
+lines cross. The skew-only model then gives 64.8 dB at tt, and the turn-off still comes 5 to 10 ps after the
+turn-on at every corner.
+
+**Hand runs of a bench script aborted at ss_cold.** Run outside signoff, the model's core run stopped with
+"Pclm is not positive" on the bias start-up device at ss_cold, and at tt it ran on two threads and gave a
+model SFDR 1.1 dB off. ngspice found no start-up file, since signoff's (`ng_nomodcheck`, `ngbehavior=hsa`,
+one thread) comes through `SPICE_USERINIT_DIR`. Fix: a bench script run by hand gets the same
+`SPICE_USERINIT_DIR` and `OMP_NUM_THREADS=1` as signoff gives it. The benches never write a start-up file of
+their own.
