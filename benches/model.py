@@ -142,6 +142,9 @@ destroy all
 * back to the search state of cell 0 at mid code, buses free
 alter vsel0 dc = $high
 
+* KLU only from here on, since it breaks .noise. It gave the same offsets in a tenth less time.
+option klu
+
 * Threshold by bisection of the test current into CAL. Each run is one strobe from the
 * precharged state, since the buses settle within a few nanoseconds of the strobe before it.
 set low = -{range}

@@ -10,7 +10,6 @@ FOLDER is a `signoff sim` or `signoff run` output folder that holds the bench's 
 
 import csv
 import pathlib
-import shutil
 import sys
 
 import matplotlib
@@ -129,7 +128,9 @@ def sweep(folder, source):
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, HERE / "sfdr_sweep.png", source)
-    shutil.copyfile(table, HERE / "sfdr_sweep.csv")
+    (HERE / "sfdr_sweep.csv").write_text(f"# written by doc/plots.py from the {source}; an empty sfdr_db is a "
+                                         f"fundamental outside 2 dB of the held full-scale peak\n"
+                                         + table.read_text())
 
 
 def save(figure, path, source):
