@@ -10,6 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from pledac import model  # noqa: E402
+from pledac.linearity import linearity  # noqa: E402
 from pledac.ngspice import run_deck, signoff_environment  # noqa: E402
 from pledac.wrdata import WaveformError  # noqa: E402
 
@@ -381,6 +382,17 @@ def nominal_measurements(values):
     return cell, binary_bits(values)
 
 
+def write_transfer(path, cells, codes, binary):
+    """DNL and INL of every code before and after calibration, for the datasheet's plot."""
+    before = linearity(model.transfer(cells, [model.TRIM_MID] * CELLS, binary), length=model.CODES)
+    after = linearity(model.transfer(cells, codes, binary), length=model.CODES)
+    with open(path, "w") as out:
+        out.write("code,dnl_raw_lsb,inl_raw_lsb,dnl_cal_lsb,inl_cal_lsb\n")
+        for code in range(model.CODES):
+            dnl = (before.dnl[code], after.dnl[code]) if code < model.CODES - 1 else (0.0, 0.0)
+            out.write(f"{code},{dnl[0]:.5f},{before.inl[code]:.5f},{dnl[1]:.5f},{after.inl[code]:.5f}\n")
+
+
 def main():
     try:
         folder, header, netlist = signoff_environment()
@@ -403,6 +415,7 @@ def main():
     comparator = model.Comparator(offset_lsb=offset_lsb, noise_lsb=noise_v / volts_per_lsb)
     try:
         result = model.evaluate(cells, binary, reference, comparator, seed)
+        write_transfer(folder / "model_transfer.csv", cells, result.codes, binary)
         sfdr_db = model.static_sfdr([nominal_cell] * model.CELLS, [model.TRIM_MID] * model.CELLS, nominal_binary)
     except model.ModelError as problem:
         print(f"model: {problem}")

@@ -65,7 +65,9 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
      - Carry DNL budget summed wrongly, binary units too small.
      - serious
      - Budget redone, binary units of 5.2 um2 per LSB.
-     - Model DNL at every corner, also with the offset at +-3 sigma. Not built yet (pending).
+     - Model DNL at every corner over ten samples, also with the offset at +-3 sigma: worst 0.230 LSB,
+       and 0.311 LSB at -3 sigma, a 38% margin, so the CAL/REF swap is not built (release run at
+       commit 1cf07e1). The model found the binary steering pairs too narrow (``doc/failures.md``).
    * - R8
      - A 10 ps linear skew along the code order alone gives 60.5 dB.
      - serious
@@ -82,7 +84,8 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
      - The model had no node-excursion or glitch term and could not agree within 3 dB.
      - blocks
      - Transition term from short step runs of the core.
-     - ``model_agreement``. Not built yet (pending).
+     - ``model_agreement`` at every corner: 0.49, 1.58, 1.16 and 0.29 dB, the transition term's share
+       of the largest spur 0.06 to 0.08 (ff_hot 1.0, bin 5) (release run at commit 1cf07e1).
    * - R11
      - Decoder-to-latch phase undefined. Latches open while clk was high saw the decoder
        outputs arrive 0.6 to 1 ns after the edge, and the benches hid it with zero-delay
@@ -94,7 +97,8 @@ item stands in ``signoff/pending``. Figures named "rounds" come from the crash r
        31 switching instants. Their spread is 0.1 ps at tt on the schematic, where the clock row is
        one lumped node, so the figure means little until the layout. The ``latch_tran`` block bench
        gives 1.62 to 1.69 ns of setup and 0.34 to 0.40 ns of hold over the three corners, on the
-       schematic. Flow slack against the latch clock is pending until the flow is built.
+       schematic. The flow gives 0.185 ns of setup and 0.049 ns of hold slack on ``therm`` and ``bin``
+       against the latch clock with 5% derate (release run at commit 1cf07e1).
    * - R12
      - Calibration started at reset release, on a bias still settling, and left wrong trims.
      - serious

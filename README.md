@@ -27,29 +27,37 @@ node voltage, so their parasitic capacitance no longer sets a code-dependent out
 
 The output stage is drawn (`layout/outstage.py`, 257.27 x 244.66 um, DRC and LVS clean) and every
 whole-converter bench simulates its extraction, with the gate resistance that the extraction lacks and the
-wire estimates outside it. The tables give the figures of the `signoff run signoff/pledac.toml` made by a
-clean-clone `.ci/run` at commit d9376f5, on the extracted output stage with the other blocks as schematics,
-unless a row names another run. Every transistor row is met at the four corners, and the step and loop rows
-at both ends of the supply range at each. The model and flow rows are not built yet and stand in
-`signoff/pending`.
+wire estimates outside it. The tables give the figures of `signoff run signoff/pledac.toml --release` at
+commit 1cf07e1, on the extracted output stage with the other blocks as schematics, unless a row names
+another run. Every locked row is met at the four corners: the transistor rows, the step and loop rows at
+both ends of the supply range at each, the model's rows over ten mismatch samples at each corner, and the
+logic's bench and flow rows. The release run ended with `SIGNOFF PASS pledac: 3 passed` (lock, spec with
+17 of 17 rows, faults with 4 of 4 caught) in 5080 s of wall time and 24,860 CPU s, with the SFDR sweep
+running beside it. The items still in `signoff/pending` are the project's own budgets and notes, which
+gate no locked row.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SFDR, 64.0625 MHz full-scale tone (dB) | at least 54 | 64.47 | 60.23 (worst) | 60.72 | 65.77 |
+| SFDR, 64.0625 MHz full-scale tone (dB) | at least 54 | 64.26 | 60.20 (worst) | 60.62 | 65.88 |
 | Largest spur (bin of 1.5625 MHz) | | 46 | 46 | 46 | 46 |
+| Model SFDR against the transistors' (dB) | at most 3 | 0.49 | 1.58 | 1.16 | 0.29 |
 | Supply power at 200 MS/s (mW) | at most 25 (tt) | 24.87 | 21.87 | 23.77 | 28.98 |
-| Worst settled code error against the endpoint line (LSB) | at most 1 | 0.161 | 0.252 | 0.286 | 0.115 |
-| Start-up of nodes and V_CN (us) | at most 5 | 2.083 | 2.373 | 2.392 | 1.812 |
+| Worst settled code error against the endpoint line (LSB) | at most 1 | 0.130 | 0.221 | 0.132 | 0.065 |
+| DNL after calibration, model, worst of ten samples (LSB) | at most 0.5 | 0.223 | 0.220 | 0.171 | 0.230 |
+| INL after calibration, model, worst of ten samples (LSB) | at most 1 | 0.540 | 0.745 | 0.550 | 0.585 |
+| DNL with every trim at mid code, model (LSB) | stretch, at most 1 | 0.432 | 0.572 | 0.405 | 0.330 |
+| Start-up of nodes and V_CN (us) | at most 5 | 2.105 | 2.375 | 2.393 | 1.813 |
 | Calibration residual, three mismatch samples (LSB) | at most 0.5 | 0.063, 0.049, 0.063 | 0.116, 0.104, 0.070 | 0.070, 0.052, 0.048 | 0.016, 0.019, 0.036 |
 | RTL testbench failures and unknown outputs after reset | 0 | 0 and 0 | | | |
 | Calibration time at 12.5 MHz (us) | | 26.17 | | | |
+| Logic after the flow: worst setup and hold slack with 5% derate (ns), route and antenna violations | at least 0, at least 0, 0 | 0.185, 0.049, 0 | | | |
 
 The step and loop benches run at 1.71 and 1.89 V at every corner (figures given as 1.71 / 1.89 V):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Combining-node deviation from 1.5 ns after a full-scale step until the code ends (mV) | at most 5 | 1.22 / 1.03 | 0.50 / 0.48 | 1.76 / 0.94 | 1.79 / 1.60 |
-| Step settled to 1 LSB (ns) | at most 3 | 1.817 / 1.721 | 1.781 / 1.792 | 2.192 / 1.913 | 1.898 / 1.687 |
+| Combining-node deviation from 1.5 ns after a full-scale step until the code ends (mV) | at most 5 | 1.27 / 1.01 | 0.49 / 0.45 | 1.78 / 0.96 | 1.78 / 1.60 |
+| Step settled to 1 LSB (ns) | at most 3 | 1.763 / 1.632 | 1.794 / 1.708 | 2.387 / 1.883 | 1.862 / 1.654 |
 | Boost loop phase margin, worst of eight (deg) | at least 60 | 68.6 / 66.7 | 70.2 / 67.8 | 70.8 / 68.4 | 68.2 / 66.7 |
 | Boost loop crossover, eight loops (GHz) | plan 0.7 to 1 | 0.64-0.72 / 0.68-0.76 | 0.64-0.71 / 0.70-0.77 | 0.49-0.62 / 0.60-0.67 | 0.62-0.71 / 0.66-0.74 |
 | DC loop gain, eight loops (dB) | plan at least 50 | 50.6-51.8 / 52.3-53.2 | 56.5-58.0 / 59.1-59.8 | 42.3-50.4 / 51.6-53.1 | 39.8-41.1 / 41.2-42.3 |
@@ -60,7 +68,7 @@ The step and loop benches run at 1.71 and 1.89 V at every corner (figures given 
 | Lowest combining node during the step (V) | | 0.448 / 0.467 | 0.440 / 0.465 | 0.521 / 0.549 | 0.431 / 0.444 |
 | Cascode gate margin to the amplifier's ceiling (mV) | | 264 / 440 | 242 / 410 | 94 / 260 | 335 / 520 |
 | Amplifier tail V_SD - V_DSAT (mV) | | 278 / 440 | 128 / 285 | 231 / 384 | 442 / 607 |
-| Switching spread of the 31 cells (ps) | at most 4 | 0.60 / 0.50 | 0.68 / 0.55 | 0.68 / 0.57 | 0.52 / 0.46 |
+| Switching spread of the 31 cells (ps) | at most 4 | 0.60 / 0.50 | 0.68 / 0.55 | 0.66 / 0.57 | 0.53 / 0.46 |
 | Switching slope against the thermometer index (ps) | | -0.001 | -0.001 | -0.001 | -0.001 |
 
 The crossover, DC gain, gain at 64.0625 MHz and folding pole come from the loop bench's printout in the
@@ -74,15 +82,166 @@ deviation, settling, phase margin, SFDR) are met, and the loop gain stands in `s
 three attempts. The spur at bin 46 is the image of the second harmonic. It was at bin 5 (third harmonic)
 before the pins were brought to one edge, and the SFDR at the two slow corners fell from 65.7 and 65.1 dB
 (clean-clone CI run at commit 13410c5) to 60.2 and 60.7 dB, while ff_hot rose from 61.2 to 65.8 dB. The
-cause of the larger second harmonic has not been traced yet. The changes behind these figures are in
-`doc/failures.md` and `doc/design_review.rst`.
+dynamic model traces most of that spur to the latch drivers, which turn a cell off 5 to 10 ps later than
+they turn it on (see below). Against the clean-clone CI run at commit d9376f5, the binary steering pairs
+widened for the model's DNL (below) moved the SFDR by -0.2 to +0.1 dB and the settling at ss_hot and
+1.71 V from 2.192 to 2.387 ns. The changes behind these figures are in `doc/failures.md` and
+`doc/design_review.rst`.
 
-The spectrum and the step at tt from the same run, drawn by `doc/plots.py` (`make plots`), and the output
-stage as drawn (`make layout_png`, `layout/render.py`):
+The spectrum, the step and the boost loops at tt from the same run, drawn by `doc/plots.py` (`make
+plots`), and the output stage as drawn (`make layout_png`, `layout/render.py`):
 
 ![SFDR spectrum at tt](doc/spectrum.png)
 ![Full-scale step at tt](doc/step.png)
+![Boost loops at tt](doc/bode.png)
 ![Output stage layout](doc/outstage_layout.png)
+
+### Static linearity from the model
+
+The static model (`pledac/model.py`, bench `model`, `benches/model.py`) takes one corner and one mismatch
+sample per run. One ngspice session measures, by operating point at the corner's own V_CN, each unary
+cell's fixed part and its four trim branches on the CAL bus, each cell again on its run path through a copy
+of its 4 um switch, the binary bits at their switches onto b_n at V_CN, and the REF bus with the dummy LSB and
+the half step. The same session finds the comparator's offset on the real bus loads by bisection of a test
+current into CAL (one strobe per run from the precharged state) and its noise by `.noise` at the latch
+inputs. The model then trims all 31 cells with the sequencer's four-step rounding search, one seeded noise
+draw per decision, and forms DNL and INL against the endpoint line before calibration (every trim at 8)
+and after. It repeats the search with the offset forced to +3 and -3 sigma, where sigma is 0.044 LSB
+(1.17 mV) from twenty samples at tt. With nominal currents and trims at mid code it also gives a static
+SFDR through the same spectrum code as the transistor figure.
+
+Figures of the `signoff run signoff/pledac.toml --release` at commit 1cf07e1, the model bench on the
+schematics of the cells, bias and comparator, ten mismatch samples (seeds 1 to 10) at each corner. Each
+figure is the worst sample's, and the offsets give the range over the samples.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| DNL after calibration (LSB) | at most 0.5 | 0.223 | 0.220 | 0.171 | 0.230 |
+| INL after calibration (LSB) | at most 1 | 0.540 | 0.745 | 0.550 | 0.585 |
+| DNL with every trim at 8 (LSB) | stretch, at most 1 | 0.432 | 0.572 | 0.405 | 0.330 |
+| INL with every trim at 8 (LSB) | | 0.521 | 0.632 | 0.468 | 0.492 |
+| DNL after calibration, offset at +3 sigma (LSB) | plan, 20% margin | 0.277 | 0.266 | 0.284 | 0.282 |
+| DNL after calibration, offset at -3 sigma (LSB) | plan, 20% margin | 0.308 | 0.307 | 0.298 | 0.311 |
+| Comparator offset over the samples (mV) | plan, sigma at most 1.8 | -1.55 to 1.86 | -1.07 to 1.48 | -1.33 to 1.36 | -1.94 to 2.04 |
+| Comparator noise per decision, estimate (mV rms) | | 0.52 | 0.48 | 0.54 | 0.56 |
+| Comparator noise per decision, estimate (LSB rms) | plan, at most 0.03 | 0.020 | 0.016 | 0.017 | 0.024 |
+| Largest run-path shift of a cell against CAL (LSB) | | 0.123 | 0.083 | 0.083 | 0.184 |
+| Static SFDR, nominal currents, trims at 8 (dB) | | 68.23 | 68.15 | 68.26 | 68.30 |
+
+The worst margin with the offset at 3 sigma is 38% (0.311 LSB at ff_hot), over the 20% below which the
+plan would search each cell twice with CAL and REF swapped, so that swap is not built. One sample costs
+37 to 50 CPU s at a load of 6 to 10 on eight cores.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so `.noise` is taken with
+cmp_clk low (precharge), cell 0 on CAL and REF on, from 1 kHz to 20 GHz, and the latch's own noise while it
+regenerates is not in it. The model leaves out the output conductance of the core: one operating point of
+`pledac_core` costs about 10 CPU s, and moving outp from 1.7 to 1.6 V at full scale changed its current by
+3 nA (about 32 Mohm, 0.001 LSB), so its effect on INL is negligible.
+
+The model found one fault of the circuit. With the cells on their run paths and the binary bits at V_CN,
+the binary segment at ss_hot gave 30.41 LSB against 30.78 LSB on the REF path, so every calibrated cell
+ended about 0.3 LSB high at its carry, and the calibrated DNL with the offset at +3 sigma was 0.53 LSB. The
+binary steering pairs of bits 2 to 4 now run at the unary pair's current density (`doc/failures.md`).
+
+The planted fault `trim_branch_half` draws the bit-2 trim branch of the unary cell with two quarter devices
+instead of four. Every cell then ends at code 7, and the calibrated DNL at tt reached 0.58, 0.41 and 0.71
+LSB in three samples against 0.20, 0.20 and 0.16 without it. Halving bit 3 instead is hidden by the
+search (0.19 to 0.25 LSB), and halving bit 1 is not caught (0.33 to 0.44 LSB), as the model showed at
+nominal currents over ten draws each.
+
+### Model against transistors
+
+The sfdr bench also runs the dynamic part of the model (`pledac/dynamic.py`) at the same corner, from a
+short run of the core beside the tone as a second ngspice process: 21 codes held two periods each, full
+scale up and down, then steps about mid scale that alternate in direction and shrink from 864 LSB (the
+tone's largest step) to one cell. From that run the model takes the settled level against code (the
+static bow, including the output conductance), each cell's turn-on and turn-off instant where its sp and
+sn lines cross, and the transition error of each step size and direction. It then builds the tone's output
+from those parts, on 1000 points per period, and forms its SFDR with the transistor figure's spectrum code.
+
+Figures of the same release run (commit 1cf07e1), extracted output stage, no mismatch, trims at mid code:
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Transistor SFDR (dB) | at least 54 | 64.26 | 60.20 | 60.62 | 65.88 |
+| Model SFDR (dB) | | 64.75 | 61.78 | 61.78 | 65.58 |
+| Difference (dB) | at most 3 | 0.49 | 1.58 | 1.16 | 0.29 |
+| Largest spur, transistors and model (bin) | | 46 and 46 | 46 and 46 | 46 and 46 | 46 and 5 |
+| Transition term's share of the model's largest spur | | 0.08 | 0.06 | 0.08 | 1.00 |
+| CPU s of the core run beside the tone (the tone's own) | | 349 (1292) | 368 (1302) | 356 (1237) | 361 (1272) |
+
+The CPU seconds were taken with about eleven runs sharing the eight cores. The model's parts alone, at
+commit c706808 at tt: the static bow gives 68.4 dB and the static bow with the skew 64.8 dB.
+
+About nine tenths of the bin-46 spur at tt and the slow corners is the skew term: the latch drivers turn a
+cell off 5 to 10 ps later than they turn it on (450.5 against 457.6 ps at tt, 561 against 571 ps at
+ss_cold and ss_hot, 382 against 387 ps at ff_hot, core runs at commit c706808), while the spread within
+each direction is under 1 ps. That difference acts like a glitch of the same sign on every transition and
+so makes the second harmonic. It explains the spur that appeared when the pins were brought to one edge,
+and the latch driver's crossing point is where to look next. The transition term (node error and glitch
+charge) carries under a tenth of that spur. At ff_hot the transistor's two largest spurs, bin 46 and
+bin 5, lie within 0.3 dB, and the model puts bin 5 first. The model's bin 46 sits 1.3 to 1.6 dB under the
+transistor's at every corner. Note that resampling the transistor record at 1000 points per period instead
+of the figure's 32 moves its SFDR by up to 0.9 dB (60.23 to 61.16 dB at ss_cold), because the simulator's
+steps reach 1 ns. The transistor figure keeps its 32 points.
+
+### Logic
+
+The RTL testbench (`tests/rtl/pledac_digital_tb.sv`, bench `rtl`) runs with `cal_bypass` low and high.
+It checks every one of the 1024 codes with the two-cycle latency and the thermometer filling from bit 0,
+a step from code 0 to full scale that must not appear one clk edge early, the 80-cycle wait with the
+first strobe at cycle 81, the trial pattern of the search at every strobe, every trimmed cell within half
+a trim step, the strap turned over 1 ns after reset release with nothing allowed to change, and the
+synchroniser raising its output exactly two clk edges after `cal_done`. Any unknown output after reset
+counts as a failure.
+
+`pledac_digital` goes through the stock OpenROAD flow on sky130hd from `flow/config.mk` and
+`flow/pledac_digital.sdc` (bench `flow`, `make flow`), repaired at the slow (1.60 V, 100 C) and fast
+(1.95 V, -40 C) Liberty corners and timed at both with a 5% derate. The decoder outputs are constrained
+against the latch clock through `clock_buffer` (172 ps at ff_hot and 234 ps at ss_cold from the
+`latch_tran` bench): settled 0.5 ns before the falling edge reaches the latches, held until 0.2 ns after
+the rising edge has passed the buffer.
+
+Figures of the release run at commit 1cf07e1 (`flow` bench, 204 CPU s at a load of 7 to 8 in an earlier run
+of the same files):
+
+| Figure | Limit | Slow corner | Fast corner |
+|---|---|---|---|
+| Worst setup slack with derate (ns) | at least 0 | 0.185 | 1.446 |
+| Worst hold slack with derate (ns) | at least 0 | 0.222 | 0.049 |
+| Detailed-route and antenna violations | 0 | 0 and 0 | |
+| Power, OpenSTA default activity (mW), an estimate | | 0.86 | 1.25 |
+| Cells (count, um2 without fill, decap and tap) | | 1,037, 11,775 | |
+
+The worst setup path is a `therm` output against the falling edge at the slow corner, and the worst hold
+path a `therm` output at the fast corner, 0.53 ns after the rising edge against 0.48 ns required. At the
+slow corner the decoder outputs settle up to about 2 ns after the rising edge, later than the 0.6 to 1.0 ns
+that the conversion benches give them, which is harmless, since the latches hold until the falling edge.
+
+### SFDR against tone frequency
+
+`make sweep` runs the sfdr bench's deck at tt for seven coherent tones from 4.7 to 95.3 MHz, with
+`boost_en` high and low, on transistors with the extracted output stage, and writes `doc/sfdr_sweep.csv`
+and `doc/sfdr_sweep.png`. A tone's fundamental must lie within 2 dB of the held full-scale peak at its own
+frequency (0.2 V times sin x / x), since the hold takes 3.5 dB off a tone near Nyquist.
+
+`make sweep SWEEP_JOBS=3` at commit 1cf07e1 (14,797 CPU s, beside the release run):
+
+| Tone (MHz) | SFDR, boost on (dB) | spur bin | SFDR, boost off (dB) | spur bin |
+|---|---|---|---|---|
+| 4.7 | 70.70 | 31 | 71.49 | 31 |
+| 20.3 | 71.87 | 49 | 68.91 | 39 |
+| 35.9 | 68.93 | 46 | 56.64 | 59 |
+| 51.6 | 66.16 | 62 | 54.07 | 29 |
+| 64.1 | 64.26 | 46 | 53.42 | 5 |
+| 79.7 | 62.45 | 26 | 53.95 | 25 |
+| 95.3 | 60.65 | 6 | 55.65 | 55 |
+
+With the boost on, the SFDR falls from about 71 dB at low tones to 60.7 dB at 95 MHz. With the plain
+cascodes it falls to 53 to 56 dB from 50 MHz up, under the 54 dB row at 64 MHz, so the boost buys about 11
+dB there.
+
+![SFDR against tone frequency](doc/sfdr_sweep.png)
 
 ### The output stage alone
 
@@ -195,7 +354,10 @@ bash .ci/run                                                # pytest, then both 
 | `make rounds` | the crash rounds: conversion, start-up and calibration benches eight at a time, three rounds |
 | `make crossings` | the benches that no locked run holds at the range's crossings (start-up and calibration at the two supply crossings, all four at fast and cold) |
 | `make tolerance` | step and sfdr at tt with reltol 1e-5 and half the largest step |
-| `make plots` | `doc/spectrum.png` and `doc/step.png` from the last sign-off run, at tt |
+| `make flow` | `pledac_digital` through the OpenROAD flow on sky130hd (`flow/`), with slack, violations, power and area |
+| `make sweep` | SFDR against tone frequency at tt, boost on and off, into `doc/sfdr_sweep.csv` and `doc/sfdr_sweep.png` |
+| `make power` | supply power by block during the SFDR tone (`benches/power.py`) |
+| `make plots` | `doc/spectrum.png`, `doc/step.png`, `doc/bode.png` and `doc/linearity.png` from the last sign-off run, at tt |
 | `make tables` | the gm/ID tables in `sizing/tables` |
 
 ## Layout of the tree
@@ -210,4 +372,5 @@ bash .ci/run                                                # pytest, then both 
 | `sizing/` | gm/ID sweep script and its tables |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `tests/` | pytest, the RTL testbench, planted faults and test cases |
-| `doc/` | design review table, failure log, the pictures and their generator `plots.py` |
+| `doc/` | datasheet, design review table, failure log, the pictures and their generator `plots.py` |
+| `flow/` | the OpenROAD flow's configuration, constraints and report script for the logic |
