@@ -260,7 +260,9 @@ class Mos:
                 poly = Box(span_x0, strap_low, span_x1, y - gap)
             else:
                 poly = Box(span_x0, y1 + gap, span_x1, strap_high)
-            draw.box("poly", poly)
+            # the contacts and their npc from the strap as drawn on the grid, so that npc keeps its
+            # 0.1 um around every licon
+            poly = draw.box("poly", poly)
             contact = Box(poly.x0 + 0.08, poly.y0 + 0.08, poly.x1 - 0.08, poly.y1 - 0.08)
             self.gate_contacts += draw.cuts("licon", contact, 0.17, 0.17, 0.0, 0.0)
             draw.box("npc", contact.grow(0.1))
@@ -337,8 +339,8 @@ def ring(draw, inner, kind, well=True):
     implant = "psdm" if kind == "p" else "nsdm"
     metal = {}
     for name, side in sides.items():
-        draw.box("tap", side)
-        draw.box(implant, side.grow(0.125))
+        # the implant from the tap as drawn on the grid, so that it keeps its 0.125 um
+        draw.box(implant, draw.box("tap", side).grow(0.125))
         along_x = name in ("bottom", "top")
         if along_x:
             contact = Box(side.x0 + 0.12, side.cy - 0.085, side.x1 - 0.12, side.cy + 0.085)
@@ -357,8 +359,7 @@ def ring(draw, inner, kind, well=True):
 
 def tap_strip(draw, strip, kind):
     """A tap strip with li and met1 over its contacts."""
-    draw.box("tap", strip)
-    draw.box("psdm" if kind == "p" else "nsdm", strip.grow(0.125))
+    draw.box("psdm" if kind == "p" else "nsdm", draw.box("tap", strip).grow(0.125))
     contacts = Box(strip.x0 + 0.12, strip.cy - 0.085, strip.x1 - 0.12, strip.cy + 0.085)
     draw.cuts("licon", contacts, 0.17, 0.17, 0, 0)
     draw.box("li", strip)

@@ -25,7 +25,8 @@ node voltage, so their parasitic capacitance no longer sets a code-dependent out
 
 ## Results
 
-The output stage is drawn (`layout/outstage.py`, 257.27 x 244.66 um, DRC and LVS clean) and every
+The output stage is drawn (`layout/outstage.py`, 257.27 x 244.66 um, clean in the sign-off's DRC and LVS and
+in the project's implant and npc enclosure check) and every
 whole-converter bench simulates its extraction, with the gate resistance that the extraction lacks and the
 wire estimates outside it. The tables give the figures of `signoff run signoff/pledac.toml --release` at
 commit 1cf07e1, on the extracted output stage with the other blocks as schematics, unless a row names
@@ -256,6 +257,14 @@ fourth metal) is a listed miss: it gives 0.50, 0.31, 0.76 and 1.28 mV, under the
 that a bench catches is `unary_gate_cap` of the whole converter: both unary gate capacitors drawn and listed
 at a quarter, rebuilt and extracted in the copy, which the loop bench's phase margin catches.
 
+The sign-off's DRC here does not check the enclosure of diffusion and tap by their implant (psd.5a,
+psd.5b, nsd.5a, nsd.5b) or of a licon on poly by npc (licon.15), rules of the SkyWater SKY130 PDK
+documentation, section Periphery rules. `layout/rules.py` checks them on the GDS
+(`python3 layout/rules.py build/gds/outstage.gds`), and pytest runs it on the built stage in CI
+(`tests/test_layout_rules.py`), beside small drawn cases that a short implant or npc must fail. Run on the
+GDS of the commit that added it, it finds no shortfall. The layout draws each implant from its tap as
+placed on the 5 nm grid, and each strap's contacts and npc from its poly as placed.
+
 | Output stage figure | Value |
 |---|---|
 | Size and area | 257.27 x 244.66 um, 62942 um2 |
@@ -326,6 +335,17 @@ caught by LVS and `gate_resistor_short` is a listed miss. The whole CI was not m
 these changes. The last record of it is 3510 s and 16,984 CPU seconds at commit 13410c5 on a machine of the
 same kind, with the step and loop rows then run at one supply per corner.
 
+## Known issues
+
+Breaches of the kit's rules or of the project's limits that `signoff run` here does not show stand here,
+under the name that the check which found them gives. None is open: `layout/rules.py` finds no shortfall of
+psd.5a or licon.15 (`outstage:drc:outstage/psd.5a`, `outstage:drc:outstage/licon.15`) in the output stage.
+
+Not examined: the kit's older KLayout deck `sky130A.lydrc`, run on the output stage with its front-end
+rules switched on (it ships with them off), reports m3.3ab (6 places), m4.5ab (2), licon.7 (18) and
+licon.12 (23). The deck that the sign-off runs and Magic's rules report none of them, and they have not
+been judged real or false.
+
 ## Set-up and use
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic and netgen, KLayout's Python in
@@ -365,7 +385,7 @@ bash .ci/run                                                # pytest, then both 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit per block; `pledac_core` and `pledac` are written by `gen_core.py` |
-| `layout/` | `outstage.py` (gdstk) draws the output stage, `render.py` its picture, `merge_fingers.py` merges the extraction's fingers |
+| `layout/` | `outstage.py` (gdstk) draws the output stage, `render.py` its picture, `merge_fingers.py` merges the extraction's fingers, `rules.py` checks its implant and npc enclosures |
 | `rtl/` | `pledac_digital` (decoder, sequencer, synchroniser) and the d_cosim wrapper |
 | `benches/` | ngspice decks, their post scripts and the command benches; `pledac_logic.spice`, `harness.spice` and `core_static.spice` are written by `gen_stimulus.py` |
 | `pledac/` | measurement code: spectrum, linearity, step, loop gain, headroom, start-up, calibration figures and the floorplan estimates |

@@ -238,6 +238,13 @@ drawing, the output stage's step found no operating point (time step too small),
 not a catch. Fix: that fault stays with LVS, and the bench's fault shorts the unary gate resistors, which
 keeps every node defined.
 
+**Implants and npc 5 nm short.** Six tap strips had psdm 0.12 um from one long edge (psd.5a and psd.5b ask
+0.125) and 48 licons on gate straps had npc 0.095 um from one edge (licon.15 asks 0.1). Each implant was
+grown from the tap's unrounded box and each npc from the strap's, and the tap, licons and implant were then
+rounded to the 5 nm grid apart, half-way values going opposite ways. Neither the sign-off's KLayout deck nor
+Magic's rules check these enclosures. Fix: the implant is grown from the tap as drawn on the grid, and the
+strap's contacts and npc from its poly as drawn; `layout/rules.py` checks the enclosures in pytest.
+
 ## Supply ends, pins and gate resistance
 
 **Folding cascode cut off after a full-scale step.** The right folding cascode carries I(top_l) + I(inp) −
