@@ -325,15 +325,16 @@ extracted stage. The step and loop benches run both supply ends in one command. 
 | outstage_loop | 513 | 2.2 | at commit f9e42b4 (not rerun since; no row uses it, so CI does not run it) |
 | latch_tran | 21 | not measured | schematic, before the stage was drawn (not rerun since) |
 
-The whole clean-clone `.ci/run` at commit d9376f5 took 2784 s of wall time and 14,408 CPU seconds (14,269 user
-and 139 system) on this eight-core machine, with nothing else running, and printed those figures at its end.
-The converter's spec check took 1404 s and its faults check 1334 s, and the output stage's configuration (356
-s in its checks) ran beside it. Both configurations ended with SIGNOFF OPEN: everything that failed is in
-`signoff/pending`. Its faults check caught all three planted faults of the converter (`unary_gate_cap` through
-the rebuilt drawn stage, `comparator_polarity`, `trim_nibble_cell0`); the output stage's `gate_cap_open` is
-caught by LVS and `gate_resistor_short` is a listed miss. The whole CI was not measured on this machine before
-these changes. The last record of it is 3510 s and 16,984 CPU seconds at commit 13410c5 on a machine of the
-same kind, with the step and loop rows then run at one supply per corner.
+The latest whole clean-clone `.ci/run`, at commit 9f444b1, took 4678 s of wall time and 25,694 CPU seconds
+(25,151 user and 544 system) on eight cores with nothing else running, and printed those figures at its end.
+The converter's spec check took 2416 s and its faults check 2201 s (SIGNOFF PASS, all four planted faults
+caught: `unary_gate_cap` through the rebuilt drawn stage, `comparator_polarity`, `trim_nibble_cell0` and
+`trim_branch_half`). The output stage's configuration ran beside them and ended with SIGNOFF OPEN: its
+`gate_cap_open` is caught by LVS and `gate_resistor_short` is the listed miss in `signoff/pending`. The run is
+over the hour that CI is meant to keep to. On the same machine the step bench at tt, run alone, took 348 CPU
+seconds for both supply ends. Earlier clean-clone runs, on machines of the same kind: 3585 s and
+20,312 CPU seconds at commit e0fe281, 2784 s and 14,408 CPU seconds at commit d9376f5 (before the model bench
+and the dynamic model's core run), and 3510 s and 16,984 CPU seconds at commit 13410c5.
 
 ## Known issues
 
@@ -369,7 +370,7 @@ bash .ci/run                                                # pytest, then both 
 
 | Target | What it does |
 |---|---|
-| `make signoff` | `signoff run` of `signoff/pledac.toml` and `signoff/outstage.toml` side by side, the output stage's log printed after the converter's |
+| `make signoff` | `signoff run` of `signoff/pledac.toml` on one core fewer than the machine has and `signoff/outstage.toml` on one core beside it, the output stage's log printed after the converter's |
 | `make layout`, `make layout_png` | the output stage's GDS and its picture `doc/outstage_layout.png` |
 | `make rounds` | the crash rounds: conversion, start-up and calibration benches eight at a time, three rounds |
 | `make crossings` | the benches that no locked run holds at the range's crossings (start-up and calibration at the two supply crossings, all four at fast and cold) |

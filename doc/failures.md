@@ -309,6 +309,13 @@ took any unmeasured row as a run without figures, flagged the round-1 SFDR run a
 Fix: each bench is judged on the rows that it must measure (sfdr and supply power for sfdr), and the 24 logs
 of that round were judged again with the fixed rule.
 
+**Output stage runs killed for memory.** In a clean-clone CI run at commit 9f444b1 on a machine with 23 GB,
+the kernel killed two ngspice runs of the output stage's `gate_resistor_short` fault (2.3 GB each) for want
+of memory, so that fault gave values at two corners only. Both configurations took every core: each ngspice
+run with the kit holds 1.5 GB, every SFDR run starts a second one for the dynamic model, and the output
+stage's four corners ran beside them. Fix: `make signoff` gives the converter one core fewer than the
+machine has and the output stage one core, at most about 19 GB on eight cores.
+
 ## Logic and flow
 
 **The bypass strap was read after reset release.** The sequencer sampled `cal_bypass` on its first `cal_clk`
