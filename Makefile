@@ -103,13 +103,11 @@ pytest: all
 # The two configurations run side by side, the converter's in front and the output stage's logged and
 # printed after it, so the short one fills the cores that the long SFDR runs leave. Each ngspice run
 # with the kit holds 1.5 GB (the output stage's step 2.3 GB), and an SFDR run starts a second one for
-# the dynamic model, so the converter takes one core fewer than the machine has and the stage one:
-# on eight cores at most eleven runs of 1.5 GB and one of 2.3 GB, about 19 GB in all.
-CORES := $(shell nproc)
-CONVERTER_JOBS := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
-
+# the dynamic model, so the stage runs on one core: on eight cores at most twelve runs of 1.5 GB and
+# one of 2.3 GB, about 21 GB in all. The converter keeps every core, since its faults check shares
+# them out among the faults.
 signoff: all
 	mkdir -p build
 	signoff run -j 1 signoff/outstage.toml > build/signoff_outstage.log 2>&1 & stage=$$!; \
-	status=0; signoff run -j $(CONVERTER_JOBS) signoff/pledac.toml || status=1; \
+	status=0; signoff run signoff/pledac.toml || status=1; \
 	wait $$stage || status=1; cat build/signoff_outstage.log; exit $$status

@@ -370,7 +370,7 @@ bash .ci/run                                                # pytest, then both 
 
 | Target | What it does |
 |---|---|
-| `make signoff` | `signoff run` of `signoff/pledac.toml` on one core fewer than the machine has and `signoff/outstage.toml` on one core beside it, the output stage's log printed after the converter's |
+| `make signoff` | `signoff run` of `signoff/pledac.toml` and, beside it on one core, of `signoff/outstage.toml`, the output stage's log printed after the converter's |
 | `make layout`, `make layout_png` | the output stage's GDS and its picture `doc/outstage_layout.png` |
 | `make rounds` | the crash rounds: conversion, start-up and calibration benches eight at a time, three rounds |
 | `make crossings` | the benches that no locked run holds at the range's crossings (start-up and calibration at the two supply crossings, all four at fast and cold) |

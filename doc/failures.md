@@ -313,8 +313,9 @@ of that round were judged again with the fixed rule.
 the kernel killed two ngspice runs of the output stage's `gate_resistor_short` fault (2.3 GB each) for want
 of memory, so that fault gave values at two corners only. Both configurations took every core: each ngspice
 run with the kit holds 1.5 GB, every SFDR run starts a second one for the dynamic model, and the output
-stage's four corners ran beside them. Fix: `make signoff` gives the converter one core fewer than the
-machine has and the output stage one core, at most about 19 GB on eight cores.
+stage's four corners ran beside them. Fix: `make signoff` runs the output stage on one core beside the
+converter, at most about 21 GB on eight cores. Taking a core from the converter instead left its faults
+check one core a fault, and the calibrate samples of `trim_nibble_cell0` then ran one at a time.
 
 ## Logic and flow
 
