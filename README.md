@@ -325,16 +325,19 @@ extracted stage. The step and loop benches run both supply ends in one command. 
 | outstage_loop | 513 | 2.2 | at commit f9e42b4 (not rerun since; no row uses it, so CI does not run it) |
 | latch_tran | 21 | not measured | schematic, before the stage was drawn (not rerun since) |
 
-The latest whole clean-clone `.ci/run`, at commit 9f444b1, took 4678 s of wall time and 25,694 CPU seconds
-(25,151 user and 544 system) on eight cores with nothing else running, and printed those figures at its end.
-The converter's spec check took 2416 s and its faults check 2201 s (SIGNOFF PASS, all four planted faults
+The latest whole clean-clone `.ci/run`, at commit af465aa, took 4592 s of wall time and 28,024 CPU seconds
+(27,722 user and 302 system) on eight cores with nothing else running, and printed those figures at its end.
+The converter's spec check took 2937 s and its faults check 1557 s (SIGNOFF PASS, all four planted faults
 caught: `unary_gate_cap` through the rebuilt drawn stage, `comparator_polarity`, `trim_nibble_cell0` and
-`trim_branch_half`). The output stage's configuration ran beside them and ended with SIGNOFF OPEN: its
-`gate_cap_open` is caught by LVS and `gate_resistor_short` is the listed miss in `signoff/pending`. The run is
-over the hour that CI is meant to keep to. On the same machine the step bench at tt, run alone, took 348 CPU
-seconds for both supply ends. Earlier clean-clone runs, on machines of the same kind: 3585 s and
-20,312 CPU seconds at commit e0fe281, 2784 s and 14,408 CPU seconds at commit d9376f5 (before the model bench
-and the dynamic model's core run), and 3510 s and 16,984 CPU seconds at commit 13410c5.
+`trim_branch_half`). The output stage's configuration ran beside them on one core (its spec check 1114 s,
+faults 674 s) and ended with SIGNOFF OPEN: its `gate_cap_open` is caught by LVS and `gate_resistor_short` is
+the listed miss in `signoff/pending`, at 0.50, 0.31, 0.76 and 1.28 mV with the fault against 0.31, 0.22, 0.74
+and 0.98 mV without, as before. At most 13 ngspice runs held 20.6 GB at once. The run is over the hour that CI
+is meant to keep to. On the same machine the step bench at tt, run alone, took 348 CPU seconds for both
+supply ends. Earlier clean-clone runs, on machines of the same kind: 4678 s and 25,694 CPU seconds at commit
+9f444b1 (with both configurations on every core, when two output-stage runs were killed for memory), 3585 s
+and 20,312 CPU seconds at commit e0fe281, 2784 s and 14,408 CPU seconds at commit d9376f5 (before the model
+bench and the dynamic model's core run), and 3510 s and 16,984 CPU seconds at commit 13410c5.
 
 ## Known issues
 
