@@ -331,8 +331,9 @@ The converter's spec check took 2937 s and its faults check 1557 s (SIGNOFF PASS
 caught: `unary_gate_cap` through the rebuilt drawn stage, `comparator_polarity`, `trim_nibble_cell0` and
 `trim_branch_half`). The output stage's configuration ran beside them on one core (its spec check 1114 s,
 faults 674 s) and ended with SIGNOFF OPEN: its `gate_cap_open` is caught by LVS and `gate_resistor_short` is
-the listed miss in `signoff/pending`, at 0.50, 0.31, 0.76 and 1.28 mV with the fault against 0.31, 0.22, 0.74
-and 0.98 mV without, as before. At most 13 ngspice runs held 20.6 GB at once. The run is over the hour that CI
+the listed miss in `signoff/pending`, its extracted step at 0.50, 0.31, 0.76 and 1.28 mV with the fault against
+0.31, 0.22, 0.74 and 0.98 mV without, as before. The machine's used memory, read every 10 s, peaked at 20.6 GB
+with 13 ngspice runs. The run is over the hour that CI
 is meant to keep to. On the same machine the step bench at tt, run alone, took 348 CPU seconds for both
 supply ends. Earlier clean-clone runs, on machines of the same kind: 4678 s and 25,694 CPU seconds at commit
 9f444b1 (with both configurations on every core, when two output-stage runs were killed for memory), 3585 s
